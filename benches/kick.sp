@@ -1,0 +1,45 @@
+* Iriwake core: 10 mV kick in series with the 30 pF shunt, resonator removed
+.include spice/iw_core.spice
+
+* supplies, IREF with its compliance at VDD, enable
+VDD vdd 0 {vdd}
+VIO vio 0 {vdd}
+BIREF vio iref I=10u*(1-exp(-max(v(vio)-v(iref),0)/0.05))
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
+
+* core, squarer as the load on D and DREF
+Xcore vdd 0 xtal iref en d dref nb ena fire iw_core
+Xsquarer vdd 0 d dref ena nb 0 clkraw iw_squarer
+CCLKRAW clkraw 0 20f
+
+* kick with a 1 ns edge, in series with the shunt
+CSH xtal kick 30p
+VKICK kick 0 PWL(0 0 0.5u 0 0.501u 10m)
+
+.control
+save v(xtal) v(fire) v(vdd)
+tran 0.5n 2.6u
+meas tran fire_level find v(fire) at=0.5u
+meas tran supply find v(vdd) at=0.5u
+meas tran before find v(xtal) at=0.499u
+meas tran after max v(xtal) from=0.5u to=0.52u
+meas tran top max v(xtal) from=1.5u to=2.5u
+meas tran bottom min v(xtal) from=1.5u to=2.5u
+let step = after - before
+let worst = max(abs(top - before), abs(bottom - before))
+* a residual under a nanovolt is below the solver's tolerance, so it is floored there
+let worst = max(worst, 1e-9)
+let residual_db = 20 * log10(worst / abs(step))
+print step worst
+if fire_level lt 0.7 * supply
+  echo "kick: FIRE is low at the kick, no figure"
+else
+  if step lt 9e-3 or step gt 11e-3
+    echo "kick: the pin's own step is outside 9 to 11 mV, no figure"
+  else
+    echo "residual_db = $&residual_db"
+  end
+end
+.endc
+.end

@@ -1,0 +1,244 @@
+#!/usr/bin/env tclsh
+# Figures of the whole-circuit benches from ngspice wrdata tables.
+# usage: tclsh benches/measure.tcl wake|ramp|duty ?folder?
+
+namespace eval measure {}
+
+# table written with wr_singlescale and wr_vecnames: a header of names, then rows
+proc measure::read_table {path} {
+    if {![file readable $path]} { error "no table $path" }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] \n]
+    close $handle
+    if {[llength $lines] < 3} { error "table $path has no data" }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    foreach name $names {
+        if {[string is double -strict $name]} { error "table $path has no header" }
+    }
+    set columns [dict create]
+    foreach name $names { dict set columns $name {} }
+    set number 1
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} {
+            error "table $path line $number has [llength $values] fields for [llength $names] names"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} {
+                error "table $path line $number: '$value' is not a number"
+            }
+            dict lappend columns $name $value
+        }
+    }
+    return $columns
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} { error "table has no column $name" }
+    return [dict get $table $name]
+}
+
+# interpolated times where values cross level, rising or falling
+proc measure::crossings {times values level direction} {
+    set result {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set up [expr {$previous < $level && $value >= $level}]
+        set down [expr {$previous >= $level && $value < $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            set fraction [expr {($level - $previous) / double($value - $previous)}]
+            lappend result [expr {$previous_time + $fraction * ($time - $previous_time)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $result
+}
+
+proc measure::first_after {times after} {
+    foreach time $times {
+        if {$time > $after} { return $time }
+    }
+    return ""
+}
+
+proc measure::count_between {times from to} {
+    set count 0
+    foreach time $times {
+        if {$time >= $from && $time < $to} { incr count }
+    }
+    return $count
+}
+
+# narrowest phase between successive edges, rises and falls merged
+proc measure::narrowest_phase {rises falls} {
+    set edges [lsort -real [concat $rises $falls]]
+    if {[llength $edges] < 2} { error "fewer than two edges, no phase to measure" }
+    set narrowest ""
+    foreach first [lrange $edges 0 end-1] second [lrange $edges 1 end] {
+        set width [expr {$second - $first}]
+        if {$narrowest eq "" || $width < $narrowest} { set narrowest $width }
+    }
+    return $narrowest
+}
+
+# trapezoidal mean of values over from..to
+proc measure::mean {times values from to} {
+    set area 0.0
+    set previous_time ""
+    foreach time $times value $values {
+        if {$previous_time ne "" && $time > $from && $previous_time < $to} {
+            set left [expr {max($previous_time, $from)}]
+            set right [expr {min($time, $to)}]
+            set slope [expr {($value - $previous) / ($time - $previous_time)}]
+            set left_value [expr {$previous + $slope * ($left - $previous_time)}]
+            set right_value [expr {$previous + $slope * ($right - $previous_time)}]
+            set area [expr {$area + 0.5 * ($left_value + $right_value) * ($right - $left)}]
+        }
+        set previous_time $time
+        set previous $value
+    }
+    if {$to <= $from} { error "empty interval for a mean" }
+    return [expr {$area / ($to - $from)}]
+}
+
+# rising edges of clock after start, periods whole periods from the first
+proc measure::periods_after {rises start periods} {
+    set edges {}
+    foreach time $rises {
+        if {$time > $start} { lappend edges $time }
+    }
+    if {[llength $edges] < $periods + 1} {
+        error "only [llength $edges] clock edges after [format %.3g $start] s, $periods periods needed"
+    }
+    return [lrange $edges 0 $periods]
+}
+
+proc measure::half {vdd} { return [expr {$vdd / 2.0}] }
+
+# wake: first enable, disable, re-enable
+proc measure::wake {table vdd} {
+    set time [column $table time]
+    set level [half $vdd]
+    set en [column $table en]
+    set en_rises [crossings $time $en $level rise]
+    if {[llength $en_rises] == 0} { error "EN never rises" }
+    set fire_rises [crossings $time [column $table fire] $level rise]
+    set ready_rises [crossings $time [column $table ready] $level rise]
+    set clock [column $table clk]
+    set clock_rises [crossings $time $clock $level rise]
+    set clock_falls [crossings $time $clock $level fall]
+    set figures {}
+    set errors {}
+
+    set ends [concat [lrange $en_rises 1 end] [lindex $time end]]
+    foreach start $en_rises end $ends {
+        lappend figures fire_edges [count_between $fire_rises $start $end]
+        set ready [first_after $ready_rises $start]
+        if {$ready eq "" || $ready >= $end} {
+            lappend errors "READY does not rise after the enable at [format %.3g $start] s"
+        } else {
+            lappend figures t_ready_us [expr {($ready - $start) * 1e6}]
+        }
+    }
+
+    if {[catch {narrowest_phase $clock_rises $clock_falls} narrowest]} {
+        lappend errors "CLK: $narrowest"
+    } else {
+        lappend figures min_pulse_ns [expr {$narrowest * 1e9}]
+    }
+
+    set ready [first_after $ready_rises [lindex $en_rises 0]]
+    if {$ready ne "" && ![catch {periods_after $clock_rises $ready 16} edges]} {
+        set from [lindex $edges 0]
+        set to [lindex $edges end]
+        lappend figures clk_mhz [expr {16.0 / ($to - $from) / 1e6}]
+        set supply [mean $time [column $table i_vdd] $from $to]
+        lappend figures idd_run_ua [expr {-$supply * 1e6}]
+        set offset [expr {[mean $time [column $table d] $from $to] - [mean $time [column $table dref] $from $to]}]
+        lappend figures dref_offset_mv [expr {$offset * 1e3}]
+    } elseif {$ready ne ""} {
+        lappend errors "CLK: $edges"
+    } else {
+        lappend errors "no READY, so no running clock to measure"
+    }
+    return [list $figures $errors]
+}
+
+# time from the supply reaching 1.62 V to READY
+proc measure::ramp_time {table vdd} {
+    set time [column $table time]
+    # 0.1 mV below 1.62 V, so that a ramp ending exactly at 1.62 V still crosses
+    set supply [crossings $time [column $table supply] 1.6199 rise]
+    if {[llength $supply] == 0} { error "the supply never reaches 1.62 V" }
+    set ready [first_after [crossings $time [column $table ready] [half $vdd] rise] [lindex $supply 0]]
+    if {$ready eq ""} { error "READY does not rise after the supply reaches 1.62 V" }
+    return [expr {$ready - [lindex $supply 0]}]
+}
+
+proc measure::ramp {fast slow vdd} {
+    set t1 [ramp_time $fast $vdd]
+    set t20 [ramp_time $slow $vdd]
+    return [list [list t1_us [expr {$t1 * 1e6}] t20_us [expr {$t20 * 1e6}] \
+        diff_us [expr {abs($t1 - $t20) * 1e6}]] {}]
+}
+
+# duty of CLK over 16 whole periods after READY
+proc measure::duty {table vdd} {
+    set time [column $table time]
+    set level [half $vdd]
+    set ready [lindex [crossings $time [column $table ready] $level rise] 0]
+    if {$ready eq ""} { error "READY never rises" }
+    set clock [column $table clk]
+    set edges [periods_after [crossings $time $clock $level rise] $ready 16]
+    set falls [crossings $time $clock $level fall]
+    set high 0.0
+    foreach rise [lrange $edges 0 end-1] next [lrange $edges 1 end] {
+        set fall [first_after $falls $rise]
+        if {$fall eq "" || $fall > $next} { error "CLK has no fall between rises" }
+        set high [expr {$high + $fall - $rise}]
+    }
+    set total [expr {[lindex $edges end] - [lindex $edges 0]}]
+    return [list [list duty_pct [expr {100.0 * $high / $total}]] {}]
+}
+
+proc measure::report {result} {
+    lassign $result figures errors
+    foreach {name value} $figures {
+        puts [format "%s = %.6g" $name $value]
+    }
+    foreach message $errors {
+        puts stderr "measure: $message"
+    }
+    return [expr {[llength $errors] > 0}]
+}
+
+proc measure::main {argv} {
+    lassign $argv bench folder
+    if {$folder eq ""} {
+        if {![info exists ::env(SIGNOFF_DIR)]} { error "no folder given and SIGNOFF_DIR unset" }
+        set folder $::env(SIGNOFF_DIR)
+    }
+    if {![info exists ::env(SIGNOFF_VDD)]} { error "SIGNOFF_VDD unset" }
+    set vdd $::env(SIGNOFF_VDD)
+    switch -- $bench {
+        wake { set result [wake [read_table [file join $folder wake.txt]] $vdd] }
+        ramp {
+            set result [ramp [read_table [file join $folder ramp1.txt]] \
+                [read_table [file join $folder ramp20.txt]] $vdd]
+        }
+        duty { set result [duty [read_table [file join $folder duty.txt]] $vdd] }
+        default { error "unknown bench '$bench'" }
+    }
+    return [report $result]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {measure::main $argv} status]} {
+        puts stderr "measure: $status"
+        exit 1
+    }
+    exit $status
+}

@@ -1,0 +1,55 @@
+* Iriwake core: real part of the pin impedance at 4 MHz after enable and FIRE, 30 pF shunt
+.include spice/iw_core.spice
+
+* supplies, IREF with its compliance at VDD, enable
+VDD vdd 0 {vdd}
+VIO vio 0 {vdd}
+BIREF vio iref I=10u*(1-exp(-max(v(vio)-v(iref),0)/0.05))
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
+
+* core, squarer as the load on D and DREF
+Xcore vdd 0 xtal iref en d dref nb ena fire iw_core
+Xsquarer vdd 0 d dref ena nb 0 clkraw iw_squarer
+CCLKRAW clkraw 0 20f
+CSH xtal 0 30p
+IAC 0 xtal dc 0 ac 1
+
+* bench copies of RLS and of the limiter's IPTAT diode, to read the tail and its input current
+XRCOPY rcopy 0 0 sky130_fd_pr__res_high_po W=1.41 L=12
+VRCOPY rcopy 0 1
+XMCOPY dcopy dcopy 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+VDCOPY dcopy 0 0.7
+
+.control
+op
+let rls = 1 / abs(i(vrcopy))
+let tail = (v(xcore.xlimiter.t0) - v(xcore.xlimiter.t)) / rls
+let fired = v(fire) gt 0.7 * v(vdd)
+let iptat_volts = v(xcore.iptat)
+print v(fire) v(ena) v(xtal) v(d) v(dref) tail iptat_volts
+* vectors die with their plot, so the first operating point is kept in variables
+set tail_value = $&tail
+set fired_value = $&fired
+
+* IPTAT from the copy of its diode at the same voltage; the tail mirror is ten diodes
+alter vdcopy dc = $&iptat_volts
+op
+let iptat = abs(i(vdcopy))
+let ratio = $tail_value / (10 * iptat)
+print iptat ratio
+let tail_on = abs(ratio - 1) lt 0.1 and iptat gt 3e-6
+set tail_on_value = $&tail_on
+ac lin 1 4e6 4e6
+let re_ohm = real(v(xtal))
+if $fired_value
+  if $tail_on_value
+    echo "re_ohm = $&re_ohm"
+  else
+    echo "zpin: the tail is not fired (not within 10% of ten times IPTAT), no figure"
+  end
+else
+  echo "zpin: FIRE is low at the operating point, no figure"
+end
+.endc
+.end

@@ -1,0 +1,175 @@
+# Unit tests of benches/measure.tcl
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. .. benches measure.tcl]
+
+set folder [makeDirectory measure_cases]
+
+proc write_table {name header rows} {
+    set path [file join $::folder $name]
+    set handle [open $path w]
+    puts $handle $header
+    foreach row $rows { puts $handle $row }
+    close $handle
+    return $path
+}
+
+# square wave with 1 ns edges: start, period, high time, count of periods, low and high levels
+proc square {start period high count {low 0.0} {top 1.8}} {
+    set points [list [list 0.0 $low]]
+    for {set k 0} {$k < $count} {incr k} {
+        set rise [expr {$start + $k * $period}]
+        set fall [expr {$rise + $high}]
+        lappend points [list $rise $low] [list [expr {$rise + 1e-9}] $top] \
+            [list $fall $top] [list [expr {$fall + 1e-9}] $low]
+    }
+    return $points
+}
+
+# value of a piecewise-linear list of {time value} at time
+proc sample {points time} {
+    set previous [lindex $points 0]
+    foreach point $points {
+        lassign $point t v
+        if {$t >= $time} {
+            lassign $previous t0 v0
+            if {$t == $t0} { return $v }
+            return [expr {$v0 + ($v - $v0) * ($time - $t0) / ($t - $t0)}]
+        }
+        set previous $point
+    }
+    return [lindex $points end 1]
+}
+
+# rows of several piecewise-linear signals on the union of their corner times
+proc rows {signals} {
+    set times {}
+    foreach points $signals {
+        foreach point $points { lappend times [lindex $point 0] }
+    }
+    set rows {}
+    foreach time [lsort -real -unique $times] {
+        set row [list $time]
+        foreach points $signals { lappend row [sample $points $time] }
+        lappend rows $row
+    }
+    return $rows
+}
+
+proc step {time {low 0.0} {top 1.8}} {
+    return [list [list 0.0 $low] [list $time $low] [list [expr {$time + 1e-9}] $top] [list 1e-3 $top]]
+}
+
+proc level {value} { return [list [list 0.0 $value] [list 1e-3 $value]] }
+
+# 4 MHz clock from 12 us with 100 ns high, READY at 12 us, EN at 1 us, FIRE at 4 us
+proc wake_case {args} {
+    array set option {clock_high 100e-9 fire {} en {} ready {} clock {} supply -400e-6 drain 1.353}
+    array set option $args
+    if {$option(fire) eq ""} { set option(fire) [step 4e-6] }
+    if {$option(en) eq ""} { set option(en) [step 1e-6] }
+    if {$option(ready) eq ""} { set option(ready) [step 12e-6] }
+    if {$option(clock) eq ""} { set option(clock) [square 12e-6 250e-9 $option(clock_high) 30] }
+    set signals [list $option(en) $option(fire) $option(ready) $option(clock) \
+        [level $option(supply)] [level $option(drain)] [level 1.350]]
+    return [write_table wake.txt "time en fire ready clk i_vdd d dref" [rows $signals]]
+}
+
+proc figure {result name} {
+    set values {}
+    foreach {key value} [lindex $result 0] {
+        if {$key eq $name} { lappend values $value }
+    }
+    return $values
+}
+
+proc near {value expected tolerance} {
+    return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+test crossings-rise "a rising ramp crosses once at the interpolated time" -body {
+    set times {0 1 2}
+    set values {0 1 0}
+    list [measure::crossings $times $values 0.25 rise] [measure::crossings $times $values 0.25 fall]
+} -result {0.25 1.75}
+
+test crossings-sign "a falling signal has no rising crossing" -body {
+    measure::crossings {0 1} {1 0} 0.5 rise
+} -result {}
+
+test wake-known "known clock, READY, current and offset" -body {
+    set result [measure::wake [measure::read_table [wake_case]] 1.8]
+    list [near [figure $result clk_mhz] 4.0 1e-6] [near [figure $result t_ready_us] 11.0 1e-3] \
+        [near [figure $result min_pulse_ns] 100.0 0.01] [near [figure $result idd_run_ua] 400.0 1e-6] \
+        [near [figure $result dref_offset_mv] 3.0 1e-6] [figure $result fire_edges] [lindex $result 1]
+} -result {1 1 1 1 1 1 {}}
+
+test wake-swapped "a clock with 150 ns high gives 100 ns from its low phase" -body {
+    set result [measure::wake [measure::read_table [wake_case clock_high 150e-9]] 1.8]
+    near [figure $result min_pulse_ns] 100.0 0.01
+} -result 1
+
+test wake-runt-orders "the narrowest phase is found early or late" -body {
+    set early [square 12e-6 250e-9 100e-9 30]
+    lappend early {20e-6 0} {20.0e-6 0} {20.001e-6 1.8} {20.021e-6 1.8} {20.022e-6 0}
+    set late [concat {{0 0} {5e-6 0} {5.001e-6 1.8} {5.031e-6 1.8} {5.032e-6 0}} [lrange [square 12e-6 250e-9 100e-9 30] 1 end]]
+    set a [figure [measure::wake [measure::read_table [wake_case clock $early]] 1.8] min_pulse_ns]
+    set b [figure [measure::wake [measure::read_table [wake_case clock $late]] 1.8] min_pulse_ns]
+    list [near $a 21.0 0.01] [near $b 31.0 0.01]
+} -result {1 1}
+
+test wake-two-enables "each enable period gives its own FIRE count and wake-up" -body {
+    set en {{0 0} {1e-6 0} {1.001e-6 1.8} {18e-6 1.8} {18.001e-6 0} {20e-6 0} {20.001e-6 1.8} {1e-3 1.8}}
+    set fire {{0 0} {4e-6 0} {4.001e-6 1.8} {18e-6 1.8} {18.001e-6 0} {23e-6 0} {23.001e-6 1.8} {23.1e-6 1.8} {23.101e-6 0} {23.2e-6 0} {23.201e-6 1.8} {1e-3 1.8}}
+    set ready {{0 0} {12e-6 0} {12.001e-6 1.8} {18e-6 1.8} {18.001e-6 0} {31e-6 0} {31.001e-6 1.8} {1e-3 1.8}}
+    set result [measure::wake [measure::read_table [wake_case en $en fire $fire ready $ready]] 1.8]
+    list [figure $result fire_edges] [lmap value [figure $result t_ready_us] {format %.3f $value}]
+} -result {{1 2} {11.000 11.000}}
+
+test wake-no-ready "a missing READY is an error, not a figure" -body {
+    set result [measure::wake [measure::read_table [wake_case ready [level 0.0]]] 1.8]
+    list [figure $result t_ready_us] [llength [lindex $result 1]]
+} -result {{} 2}
+
+test duty-known "40 percent high" -body {
+    set path [write_table duty.txt "time ready clk" [rows [list [step 12e-6] [square 12e-6 250e-9 100e-9 30]]]]
+    format %.4f [figure [measure::duty [measure::read_table $path] 1.8] duty_pct]
+} -result 40.0000
+
+test duty-inverted "60 percent high" -body {
+    set path [write_table duty.txt "time ready clk" [rows [list [step 12e-6] [square 12e-6 250e-9 150e-9 30]]]]
+    format %.4f [figure [measure::duty [measure::read_table $path] 1.8] duty_pct]
+} -result 60.0000
+
+proc ramp_case {name ramp ready} {
+    set supply [list {0 0} [list $ramp 1.62] {1e-3 1.62}]
+    return [measure::read_table [write_table $name "time supply ready" [rows [list $supply [step $ready 0.0 1.62]]]]]
+}
+
+test ramp-both-orders "the difference is a magnitude either way" -body {
+    set a [ramp_case r1.txt 1e-6 14e-6]
+    set b [ramp_case r20.txt 20e-6 34.5e-6]
+    set first [measure::ramp $a $b 1.62]
+    set second [measure::ramp $b $a 1.62]
+    # the supply is taken 0.1 mV below 1.62 V, a few picoseconds to a nanosecond early
+    list [near [figure $first t1_us] 13.0 0.002] [near [figure $first t20_us] 14.5 0.002] \
+        [near [figure $first diff_us] 1.5 0.002] [near [figure $second diff_us] 1.5 0.002]
+} -result {1 1 1 1}
+
+test read-missing "a missing table fails" -body {
+    measure::read_table [file join $folder none.txt]
+} -returnCodes error -match glob -result "no table*"
+
+test read-garbled "a garbled line fails" -body {
+    measure::read_table [write_table bad.txt "time clk" {{0 0} {1e-9 abc} {2e-9 1.8}}]
+} -returnCodes error -match glob -result "*not a number*"
+
+test read-short "a short line fails" -body {
+    measure::read_table [write_table short.txt "time clk" {{0 0} {1e-9} {2e-9 1.8}}]
+} -returnCodes error -match glob -result "*fields*"
+
+test read-column "a missing column fails" -body {
+    measure::wake [measure::read_table [write_table nocol.txt "time en" {{0 0} {1e-9 1.8} {2e-9 1.8}}]] 1.8
+} -returnCodes error -match glob -result "*no column*"
+
+cleanupTests
