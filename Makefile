@@ -31,6 +31,30 @@ $(BUILD)/xschem/lvs/%.spice: xschem/%.sch xschem/%.sym
 	    -o ../$(@D) -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
+# sign-off on every configuration, then the open items
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= 8
+
+unit:
+	tclsh tests/unit/all.tcl
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config -j $(JOBS) || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+test: all unit qualifier-check signoff pending
+
+# the whole circuit from enable at the typical corner, with a plot of XTAL, D and CLK
+wake: all
+	signoff sim signoff/iriwake.toml wake --corner typical
+	tclsh doc/plot_wake.tcl $(BUILD)/signoff/iriwake.sim.wake/spec/wake/typical/wake.txt doc/wake_typical.png
+
 clean:
 	rm -rf $(BUILD)
 

@@ -27,7 +27,7 @@ let rls = 1 / abs(i(vrcopy))
 let tail = (v(xcore.xlimiter.t0) - v(xcore.xlimiter.t)) / rls
 let fired = v(fire) gt 0.7 * v(vdd)
 let iptat_volts = v(xcore.iptat)
-print v(fire) v(ena) v(xtal) v(d) v(dref) tail iptat_volts
+print v(fire) v(ena) v(xtal) v(d) v(dref) v(xcore.xlimiter.nt) v(xcore.xlimiter.s) tail iptat_volts
 * vectors die with their plot, so the first operating point is kept in variables
 set tail_value = $&tail
 set fired_value = $&fired

@@ -21,7 +21,7 @@ XCC G VSS sky130_fd_pr__cap_mim_m3_1 W=60 L=60 ; 7.4 pF, its current returns thr
 XMD IPTAT IPTAT VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ; IPTAT diode
 XMT2 S NT VSS VSS sky130_fd_pr__nfet_01v8 W=40 L=1 nf=10 ; ten diodes, I2 near 100 uA at 27 C
 * tail slew
-XMF NT FIRE IPTAT VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ; a few kohm, so the ramp sink drops only millivolts
+XMF NT FIRE IPTAT VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ; under 1 kohm even cold, so the ramp sink drops well under a millivolt
 XCNT NT VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 ; 5 pF, IPTAT charges it in about 300 ns
 XMNS NT NB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ; about 0.3 uA, ramps the tail down over a microsecond
 XMNO NT ENB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ; tail off
