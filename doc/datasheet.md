@@ -1,0 +1,90 @@
+# Iriwake datasheet
+
+Iriwake is a 4 MHz single-pin crystal oscillator for SKY130. The crystal connects between XTAL
+and VSS, and the macro gives the pin a negative resistance large enough to start and hold the
+crystal with 30 pF of shunt capacitance. This revision is a first cut: every block exists at
+transistor level and the whole circuit runs at the three corners, but nothing is drawn yet, so
+every figure here is from the schematic with estimated wire loads.
+
+## Pins
+
+| Pin | Direction | Level | Notes |
+|---|---|---|---|
+| VDD | supply | 1.62 to 1.98 V | core, squarer and logic |
+| VSS | supply | 0 V | crystal return |
+| XTAL | analog | about 0.63 V DC while running (typical) | crystal to VSS, 5 to 30 pF shunt; pulled to VSS in power-down |
+| EN | input | CMOS | asserted high; low is power-down |
+| IREF | input | 10 uA sourced into the pin | opened in power-down, so the host source sits at its compliance |
+| CLK | output | CMOS, drives a kit cell and 0.1 pF | low until released |
+| READY | output | CMOS | asserted with the first released CLK edge |
+
+## How it works
+
+M3 is a source follower from G to XTAL, so the crystal current returns through M3 into R2 at the
+drain D. The limiter compares D with DREF, a replica of D's quiescent level, and drives G in the
+inverting sense. With gms the conductance at M3's source and a_lim the limiter's small-signal
+gain, the pin impedance is
+
+    Zin = (1 - G(s)) / gms,   G0 = gm3 R2 a_lim
+
+so the pin is negative once G0 exceeds one. Once the limiter's pair switches fully, G carries a
+square wave of amplitude R1 I2 / 2 (about 50 mV), which sets the crystal amplitude.
+
+A differential pair in weak inversion cannot have more gain than its output swing over 2 n Ut,
+so with a constant tail the gain would move as R1 / T. The tail I2 is therefore ten copies of
+IPTAT, the ΔVbe / Rp current of the start-up control's reference, and the pair's gain becomes a
+ratio of res_high_po resistors.
+
+The dominant pole sits at G. Its capacitor Cc draws its current through RLS as well as R1, so the
+pole is at 1 / ((R1 + RLS) Cc), about 30 ns with Cc = 7.4 pF. Both resistors are res_high_po, so
+the pole tracks |Rn0| over the resistor corners and the pin stays stable with 30 pF and no
+crystal.
+
+### Blocks
+
+| Block | Ports | Content | Current (typical) |
+|---|---|---|---|
+| iw_bias | VDD VSS IREF EN NB PB | nfet diode behind a transmission-gate switch, nfet and pfet lines; EN is ENA | 20 uA with IREF |
+| iw_amp | VDD VSS XTAL G D DREF NB EN | M3 as 25 units, R2 as five parallel 9 kohm units, I3 sink of 25 NB units, one-unit replica into 25 R2 | 260 uA |
+| iw_limiter | VDD VSS D DREF G FIRE IPTAT EN NB | weak-inversion pair (W/L 600), R1 near 1 kohm and its twin, RLS, Cc, tail of ten IPTAT diodes steered by FIRE | 100 uA at 27 C |
+| iw_startup | VDD VSS EN NB FIRE IPTAT ENA | 1:8 pnp ΔVbe reference with a static start-up path, divider and Schmitt comparator, 3 us hold, FIRE driver, enable delay | 14 uA plus IPTAT |
+| iw_squarer | VDD VSS D DREF EN NB READY CLKRAW | nfet-input comparator, hysteresis about 40 mV until READY and 10 mV after, CLKRAW low when off | 20 uA |
+| iw_qualifier | CLKRAW EN FIRE CLK READY | SystemVerilog; counts 32 CLKRAW edges after FIRE, then opens a latch clock gate | kit cells only |
+
+ENA is a delayed enable from iw_startup. It rises with EN and falls 2 to 3 us after EN falls, so
+the bias, squarer and limiter stay on while the tail ramps down and the qualifier closes its gate.
+
+### Enable and disable
+
+| Step | Enable | Disable |
+|---|---|---|
+| 1 | EN raises ENA at once; bias and reference start; the limiter's RLS switch turns on slowly and G and XTAL rise to their DC level | FIRE falls at once; the qualifier closes the gate at the next CLKRAW low and drops READY |
+| 2 | once VDD is above the rising trip, the 3 us hold runs; below the falling trip it is cleared | the tail current ramps down over about 1 us |
+| 3 | FIRE steers I2 into the pair; G falls by RLS I2 + A and kicks the crystal | ENA falls; G and XTAL are pulled to VSS by long devices, then everything is off |
+| 4 | the envelope grows; the squarer starts toggling | |
+| 5 | the qualifier counts 35 CLKRAW edges (2 to release its reset, then 32) and releases CLK with READY | |
+
+Any EN low clears the hold, FIRE and the edge count, so a re-enable always waits a full hold and
+32 new edges.
+
+![XTAL, D and CLK from enable at the typical corner](wake_typical.png)
+
+The plot is from `make wake` (wake bench, typical corner, schematic). EN rises at 1 us, falls at
+21.03 us inside a CLK high phase, and rises again at 26 us. XTAL rises to about 0.94 V in about
+0.5 us after enable, which is quicker than the 1 us that the plan asked for. The drive bench
+still reads 146 uA peak at 30 pF (typical), but this ramp has not been slowed yet.
+
+## Performance
+
+See the table in the README for every row at every corner. The running supply current is 408 uA
+at typical (wake bench), against 500 uA. The 300 uA stretch row is not met. The duty cycle under
+mismatch (duty bench, ten samples at typical) ranged from 44.3% to 50.9%, so two of ten samples
+miss the 45 to 55% stretch row. The DREF offset from D's mean is under 0.13 mV at every corner
+with nominal devices (wake bench).
+
+## Not yet done
+
+signoff/pending lists every open item with its reason. In short: the ramp difference is unmet at
+slow, the supply trip under mismatch is outside its window, there is no layout, no real-number
+model, no logic testbench around the model and no flow run for the qualifier, and none of the
+planted faults exists yet.
