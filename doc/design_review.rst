@@ -5,8 +5,8 @@ The plan of Iriwake was checked before design work by reading it against the spe
 working concrete cases through it by hand. Each finding below was fixed in the plan before the
 circuits were drawn, and each row names the run that now covers it. A second set of cases, also
 found by reading, was worked through once the first-cut circuit existed; those rows start with
-``case``. Figures are from the schematic (no layout exists yet), from ``signoff sim`` runs of the
-named bench at the named corner.
+``case``. Figures are from the schematic (no layout exists yet), from ``make test`` unless a block
+bench is named.
 
 .. list-table::
    :header-rows: 1
@@ -23,15 +23,17 @@ named bench at the named corner.
        At ff, 85 C, res low Re(Zpin) fell to about -200 ohm, and at ss, -40 C the kick grew.
      - The tail is the PTAT current of the start-up reference (ten copies of IPTAT), so the
        pair's gain is a resistor ratio.
-     - ``neg_res`` and ``no_parasitic`` at every corner. zpin: -518 ohm typical, -356 slow,
-       -491 fast. kick: residual under the solver floor at every corner. Met.
+     - ``neg_res`` and ``no_parasitic`` at every corner. zpin: -530 ohm typical, -427 slow,
+       -497 fast. kick: residual under the solver floor at every corner. Met.
    * - hold-from-enable
      - fatal
      - With EN held high, the hold started when the bias woke, so the two supply ramps fired
        from different events and differed by 2.4 to 4.3 us.
      - The hold runs only while VDD is above the rising trip and is cleared below the falling
        trip and whenever EN is low.
-     - ``ramp_difference``. Not met: see the open items.
+     - ``ramp_difference``: 1.28 us typical, 1.02 fast, 2.48 slow. Not met at slow, listed as
+       open. The first cut also missed at typical (3.17 us) because the bias choked below
+       1.5 V and the monitor tripped at 1.38 V; that was fixed in iw_bias.
    * - reference-zero-state
      - serious
      - A ΔVbe core has a zero-current solution. An operating point there has FIRE low and no
@@ -45,8 +47,8 @@ named bench at the named corner.
        pulse.
      - The qualifier closes its latch gate only while CLKRAW is low, and the squarer and bias
        run from the delayed enable ENA, which falls 2 to 3 us after EN.
-     - ``glitch_free`` on the wake bench (one EN fall inside a CLKRAW high). Met: 119.5 ns
-       typical, 113.7 slow, 124.8 fast. The qualifier's block bench swept the EN fall over a
+     - ``glitch_free`` on the wake bench (one EN fall inside a CLKRAW high). Met: 119.6 ns
+       typical, 115.6 slow, 124.8 fast. The qualifier's block bench swept the EN fall over a
        whole period in 16 steps at typical (narrowest phase 124.8 ns).
    * - powerdown-paths
      - serious
@@ -59,14 +61,15 @@ named bench at the named corner.
      - Dropping the tail in 20 ns stepped XTAL and added up to 200 uA to the resonator current.
      - On EN low the tail ramps down over about 1 us (a small sink discharges its mirror gate),
        and only when ENA falls are G and XTAL pulled down, by long devices, over microseconds.
-     - ``peak_current`` up to 5 us after EN falls. See the results table.
+     - ``peak_current`` up to 5 us after EN falls: 146 uA typical, 172 slow, 157 fast at
+       30 pF. Met.
    * - resonator-current
      - serious
      - The first row counted the motional branch only, and a fast FIRE step into 30 pF drew
        nearly I3.
      - The row takes the current into the whole resonator model, the tail rises in about
        100 ns, and the dominant pole sits at G.
-     - ``peak_current`` at 5 and 30 pF. See the results table.
+     - ``peak_current`` at 5 and 30 pF: at most 172 uA. Met.
    * - iref-in-powerdown
      - serious
      - Holding IREF at VSS in power-down cost the host 10 uA.
@@ -78,7 +81,7 @@ named bench at the named corner.
      - A kick coupled weakly into the pin would let a growing mode pass.
      - The residual is taken against the pin's own step, and the kick deck prints no figure
        unless that step is 9 to 11 mV.
-     - ``no_parasitic``: step 9.1 to 9.2 mV at every corner. Met.
+     - ``no_parasitic``: step 9.0 to 9.2 mV at every corner. Met.
    * - replica-offset
      - minor
      - The I3 sink and its replica sat 0.7 V apart in drain voltage, which alone gave about

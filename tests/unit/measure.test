@@ -172,4 +172,14 @@ test read-column "a missing column fails" -body {
     measure::wake [measure::read_table [write_table nocol.txt "time en" {{0 0} {1e-9 1.8} {2e-9 1.8}}]] 1.8
 } -returnCodes error -match glob -result "*no column*"
 
+test main-unknown "an unknown bench fails" -body {
+    set ::env(SIGNOFF_VDD) 1.8
+    measure::main [list nobench $folder]
+} -returnCodes error -match glob -result "unknown bench*"
+
+test main-no-table "a run that wrote no table fails" -body {
+    set ::env(SIGNOFF_VDD) 1.8
+    measure::main [list wake [file join $folder empty]]
+} -returnCodes error -match glob -result "no table*"
+
 cleanupTests

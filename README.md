@@ -31,27 +31,29 @@ findings and what covers them.
 
 ## Results
 
-Each figure is from `signoff sim signoff/iriwake.toml BENCH --corner CORNER` on the schematic
-(estimated wire loads, no layout), run while this revision was made. The limit is the
-specification's.
+Each figure is from `signoff run signoff/iriwake.toml` as `make test` runs it on this revision,
+on the schematic (estimated wire loads, no layout). The limit is the specification's.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
 | neg_res, Re(Zpin) at 4 MHz, 30 pF | at most -300 ohm | -530 | -427 | -497 | zpin |
-| no_parasitic, kick residual | at most -40 dB | under -139 (solver floor) | under -139 | under -139 | kick |
+| no_parasitic, kick residual | at most -40 dB | -139 (solver floor) | -139 | -139 | kick |
 | wake_settled, first enable and re-enable | at most 25 us | 13.04 | 13.60 | 12.65 | wake |
-| wake_ramp_1us | at most 25 us | 12.66 | 15.06 | 12.17 | ramp |
-| wake_ramp_20us | at most 25 us | 11.39 | 12.84 | 11.15 | ramp |
-| ramp_difference | at most 2 us | 1.28 | **2.22 (unmet)** | 1.02 | ramp |
+| wake_ramp_1us | at most 25 us | 12.66 | 14.28 | 12.16 | ramp |
+| wake_ramp_20us | at most 25 us | 11.38 | 11.80 | 11.14 | ramp |
+| ramp_difference | at most 2 us | 1.28 | **2.48 (unmet)** | 1.02 | ramp |
 | startup_once, FIRE edges per enable | exactly 1 | 1 | 1 | 1 | wake |
 | peak_current, 50 ohm, 5 and 30 pF | at most 250 uA | 146 | 172 | 157 | drive |
-| run_current | at most 500 uA (typical) | 408 | (359) | (466) | wake |
-| pd_current | at most 2 uA (fast) | | | 0.71 | pd |
+| run_current | at most 500 uA, typical | 408 | | | wake |
+| pd_current | at most 2 uA, fast | | | 0.71 | pd |
 | function, CLK frequency | 3.7 to 4.1 MHz | 3.881 | 3.866 | 3.900 | wake |
 | glitch_free, narrowest CLK phase | at least 50 ns | 119.6 | 115.6 | 124.8 | wake |
+| duty (stretch), ten mismatch samples | 45 to 55% | 44.3 to 50.9 (two samples miss) | | | duty |
 | run_current_low (stretch) | at most 300 uA | 408 (unmet) | | | wake |
 
-Figures in parentheses are printed but not judged at that corner. CLK runs below 4 MHz because
+The kick residual sits at the floor that the kick deck puts on a residual below 1 nV, which is
+under the solver's tolerance.
+CLK runs below 4 MHz because
 the Q 50 bench resonator is pulled much further by the pin's reactance than a real crystal would
 be. The open items, with their reasons, are in signoff/pending, which `make test` prints.
 

@@ -42,7 +42,7 @@ crystal.
 
 ### Blocks
 
-| Block | Ports | Content | Current (typical) |
+| Block | Ports | Content | Design current, typical |
 |---|---|---|---|
 | iw_bias | VDD VSS IREF EN NB PB | nfet diode behind a transmission-gate switch, nfet and pfet lines; EN is ENA | 20 uA with IREF |
 | iw_amp | VDD VSS XTAL G D DREF NB EN | M3 as 25 units, R2 as five parallel 9 kohm units, I3 sink of 25 NB units, one-unit replica into 25 R2 | 260 uA |
@@ -50,6 +50,8 @@ crystal.
 | iw_startup | VDD VSS EN NB FIRE IPTAT ENA | 1:8 pnp ΔVbe reference with a static start-up path, divider and Schmitt comparator, 3 us hold, FIRE driver, enable delay | 14 uA plus IPTAT |
 | iw_squarer | VDD VSS D DREF EN NB READY CLKRAW | nfet-input comparator, hysteresis about 40 mV until READY and 10 mV after, CLKRAW low when off | 20 uA |
 | iw_qualifier | CLKRAW EN FIRE CLK READY | SystemVerilog; counts 32 CLKRAW edges after FIRE, then opens a latch clock gate | kit cells only |
+
+The currents are design values; the measured total is under Performance.
 
 ENA is a delayed enable from iw_startup. It rises with EN and falls 2 to 3 us after EN falls, so
 the bias, squarer and limiter stay on while the tail ramps down and the qualifier closes its gate.
@@ -77,8 +79,8 @@ still reads 146 uA peak at 30 pF (typical), but this ramp has not been slowed ye
 ## Performance
 
 See the table in the README for every row at every corner. The running supply current is 408 uA
-at typical (wake bench), against 500 uA. The 300 uA stretch row is not met. The duty cycle under
-mismatch (duty bench, ten samples at typical) ranged from 44.3% to 50.9%, so two of ten samples
+at typical (wake bench, `make test`), against 500 uA. The 300 uA stretch row is not met. The duty cycle under
+mismatch (duty bench, ten samples at typical, `make test`) ranged from 44.3% to 50.9%, so two of ten samples
 miss the 45 to 55% stretch row. The DREF offset from D's mean is under 0.13 mV at every corner
 with nominal devices (wake bench).
 
