@@ -175,11 +175,11 @@ test read-column "a missing column fails" -body {
 test main-unknown "an unknown bench fails" -body {
     set ::env(SIGNOFF_VDD) 1.8
     measure::main [list nobench $folder]
-} -returnCodes error -match glob -result "unknown bench*"
+} -cleanup {unset -nocomplain ::env(SIGNOFF_VDD)} -returnCodes error -match glob -result "unknown bench*"
 
 test main-no-table "a run that wrote no table fails" -body {
     set ::env(SIGNOFF_VDD) 1.8
     measure::main [list wake [file join $folder empty]]
-} -returnCodes error -match glob -result "no table*"
+} -cleanup {unset -nocomplain ::env(SIGNOFF_VDD)} -returnCodes error -match glob -result "no table*"
 
 cleanupTests
