@@ -1,17 +1,6 @@
 * Iriwake core: 10 mV kick in series with the 30 pF shunt, resonator removed
-.include spice/iw_core.spice
+.include benches/core_fixture.spice
 
-* supplies, IREF with its compliance at VDD, enable
-VDD vdd 0 {vdd}
-VIO vio 0 {vdd}
-BIREF vio iref I=10u*(1-exp(-max(v(vio)-v(iref),0)/0.05))
-VEN en_drive 0 {vdd}
-REN en_drive en 1k
-
-* core, squarer as the load on D and DREF
-Xcore vdd 0 xtal iref en d dref nb ena fire iw_core
-Xsquarer vdd 0 d dref ena nb 0 clkraw iw_squarer
-CCLKRAW clkraw 0 20f
 
 * kick with a 1 ns edge, in series with the shunt
 CSH xtal kick 30p

@@ -1,0 +1,14 @@
+* Iriwake core enabled from a settled supply, with the squarer as its load on D and DREF
+.include spice/iw_core.spice
+
+* supplies, IREF with its compliance at VDD, enable
+VDD vdd 0 {vdd}
+VIO vio 0 {vdd}
+BIREF vio iref I=10u*(1-exp(-max(v(vio)-v(iref),0)/0.05))
+VEN en_drive 0 {vdd}
+REN en_drive en 1k
+
+* core and squarer
+Xcore vdd 0 xtal iref en d dref nb ena fire iw_core
+Xsquarer vdd 0 d dref ena nb 0 clkraw iw_squarer
+CCLKRAW clkraw 0 20f

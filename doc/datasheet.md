@@ -12,7 +12,7 @@ every figure here is from the schematic with estimated wire loads.
 |---|---|---|---|
 | VDD | supply | 1.62 to 1.98 V | core, squarer and logic |
 | VSS | supply | 0 V | crystal return |
-| XTAL | analog | about 0.63 V DC while running (typical) | crystal to VSS, 5 to 30 pF shunt; pulled to VSS in power-down |
+| XTAL | analog | about 0.63 V DC when fired (zpin operating point, typical, schematic) | crystal to VSS, 5 to 30 pF shunt; pulled to VSS in power-down |
 | EN | input | CMOS | asserted high; low is power-down |
 | IREF | input | 10 uA sourced into the pin | opened in power-down, so the host source sits at its compliance |
 | CLK | output | CMOS, drives a kit cell and 0.1 pF | low until released |
