@@ -4,17 +4,9 @@ CELLS := iw_bias iw_amp iw_limiter iw_startup iw_squarer
 BUILD := build
 export HOME ?= /tmp
 
-.PRECIOUS: xschem/%.sym xschem/%.sch
-
-.PHONY: all schematics netlists cosim test unit signoff wake pending clean
+.PHONY: all netlists cosim test unit signoff wake pending clean
 
 all: netlists cosim
-
-# schematics and symbols, typed out from each cell's netlist source
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch xschem/%.sym: xschem/src/%.spice xschem/gen_schematic.tcl
-	tclsh xschem/gen_schematic.tcl $< xschem
 
 # simulation netlists carry the estimated wire loads, LVS netlists leave them out
 netlists: $(CELLS:%=$(BUILD)/xschem/%.spice) $(CELLS:%=$(BUILD)/xschem/lvs/%.spice)
