@@ -2,9 +2,11 @@
 SHELL := /bin/bash
 CELLS := iw_bias iw_amp iw_limiter iw_startup iw_squarer
 BUILD := build
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
 export HOME ?= /tmp
 
-.PHONY: all netlists cosim test unit signoff wake pending clean
+.PHONY: all netlists cosim layout test unit signoff wake pending clean
 
 all: netlists cosim
 
@@ -22,6 +24,20 @@ $(BUILD)/xschem/lvs/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && xschem -n -s -q -x --rcfile xschemrc --tcl 'set top_is_subckt 1; set lvs_ignore 1; set undo_type memory' \
 	    -o ../$(@D) -N $*.spice $*.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
+
+# layout: each core cell from its Magic script, then the core placed and wired from them
+CORE_CELLS := iw_bias iw_amp iw_limiter iw_startup
+LAYOUT_CELLS := $(foreach cell,$(CORE_CELLS),$(if $(wildcard layout/$(cell).tcl),$(cell)))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+
+# Magic reads standard input after a script error and exits 0, so the GDS is checked for
+$(BUILD)/layout/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	rm -f $(@D)/$*.mag $@
+	cd $(@D) && $(MAGIC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
+	@test -f $@ || { tail -20 $(@D)/$*.log; echo "no GDS from $<"; exit 1; }
 
 # sign-off on every configuration, then the open items
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
