@@ -12,7 +12,7 @@ REN en_drive en 1k
 set wr_singlescale
 set wr_vecnames
 save v(ready) v(clk)
-tran 1n 22u
+tran 1n 30u
 wrdata duty.txt ready clk
 .endc
 .end

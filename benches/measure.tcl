@@ -118,12 +118,28 @@ proc measure::periods_after {rises start periods} {
 
 proc measure::half {vdd} { return [expr {$vdd / 2.0}] }
 
+# Wake-up limit of the specification. A window that ends before READY rises gives its own length
+# as the wake-up time, which fails the row, provided it is at least this long.
+set measure::wake_limit 25e-6
+
+# READY's first rise in start..end, or the window's length when it is late
+proc measure::ready_time {ready_rises start end what} {
+    set ready [first_after $ready_rises $start]
+    if {$ready ne "" && $ready < $end} { return [list [expr {$ready - $start}] 0] }
+    set window [expr {$end - $start}]
+    if {$window < $::measure::wake_limit} {
+        error "READY does not rise within the [format %.3g [expr {$window * 1e6}]] us after $what, a window shorter than the wake-up limit"
+    }
+    return [list $window 1]
+}
+
 # wake: first enable, disable, re-enable
 proc measure::wake {table vdd} {
     set time [column $table time]
     set level [half $vdd]
     set en [column $table en]
     set en_rises [crossings $time $en $level rise]
+    set en_falls [crossings $time $en $level fall]
     if {[llength $en_rises] == 0} { error "EN never rises" }
     set fire_rises [crossings $time [column $table fire] $level rise]
     set ready_rises [crossings $time [column $table ready] $level rise]
@@ -132,16 +148,24 @@ proc measure::wake {table vdd} {
     set clock_falls [crossings $time $clock $level fall]
     set figures {}
     set errors {}
+    set notes {}
 
-    set ends [concat [lrange $en_rises 1 end] [lindex $time end]]
-    foreach start $en_rises end $ends {
-        lappend figures fire_edges [count_between $fire_rises $start $end]
-        set ready [first_after $ready_rises $start]
-        if {$ready eq "" || $ready >= $end} {
-            lappend errors "READY does not rise after the enable at [format %.3g $start] s"
-        } else {
-            lappend figures t_ready_us [expr {($ready - $start) * 1e6}]
+    # each enable period runs to the next EN rise, its window for READY and the clock to EN's fall
+    set next_starts [concat [lrange $en_rises 1 end] [lindex $time end]]
+    set windows {}
+    foreach start $en_rises next $next_starts {
+        lappend figures fire_edges [count_between $fire_rises $start $next]
+        set end [first_after $en_falls $start]
+        if {$end eq "" || $end > $next} { set end [lindex $time end] }
+        lappend windows [list $start $end]
+        set what "the enable at [format %.3g $start] s"
+        if {[catch {ready_time $ready_rises $start $end $what} answer]} {
+            lappend errors $answer
+            continue
         }
+        lassign $answer wake late
+        lappend figures t_ready_us [expr {$wake * 1e6}]
+        if {$late} { lappend notes "READY is later than the window after $what, whose length stands as the figure" }
     }
 
     if {[catch {narrowest_phase $clock_rises $clock_falls} narrowest]} {
@@ -150,8 +174,19 @@ proc measure::wake {table vdd} {
         lappend figures min_pulse_ns [expr {$narrowest * 1e9}]
     }
 
-    set ready [first_after $ready_rises [lindex $en_rises 0]]
-    if {$ready ne "" && ![catch {periods_after $clock_rises $ready 16} edges]} {
+    # the running clock: 16 whole periods after READY, before the first EN fall
+    lassign [lindex $windows 0] start end
+    set ready [first_after $ready_rises $start]
+    set running {}
+    foreach edge $clock_rises {
+        if {$ready ne "" && $edge > $ready && $edge < $end} { lappend running $edge }
+    }
+    if {$ready eq "" || $ready >= $end} {
+        lappend notes "no READY in the first enable period, so no running clock to measure"
+    } elseif {[llength $running] < 17} {
+        lappend notes "only [llength $running] clock edges between READY and EN's fall, 17 needed"
+    } else {
+        set edges [lrange $running 0 16]
         set from [lindex $edges 0]
         set to [lindex $edges end]
         lappend figures clk_mhz [expr {16.0 / ($to - $from) / 1e6}]
@@ -159,30 +194,29 @@ proc measure::wake {table vdd} {
         lappend figures idd_run_ua [expr {-$supply * 1e6}]
         set offset [expr {[mean $time [column $table d] $from $to] - [mean $time [column $table dref] $from $to]}]
         lappend figures dref_offset_mv [expr {$offset * 1e3}]
-    } elseif {$ready ne ""} {
-        lappend errors "CLK: $edges"
-    } else {
-        lappend errors "no READY, so no running clock to measure"
     }
-    return [list $figures $errors]
+    return [list $figures $errors $notes]
 }
 
-# time from the supply reaching 1.62 V to READY
+# time from the supply reaching 1.62 V to READY, and whether READY was later than the table
 proc measure::ramp_time {table vdd} {
     set time [column $table time]
     # 0.1 mV below 1.62 V, so that a ramp ending exactly at 1.62 V still crosses
     set supply [crossings $time [column $table supply] 1.6199 rise]
     if {[llength $supply] == 0} { error "the supply never reaches 1.62 V" }
-    set ready [first_after [crossings $time [column $table ready] [half $vdd] rise] [lindex $supply 0]]
-    if {$ready eq ""} { error "READY does not rise after the supply reaches 1.62 V" }
-    return [expr {$ready - [lindex $supply 0]}]
+    set ready_rises [crossings $time [column $table ready] [half $vdd] rise]
+    return [ready_time $ready_rises [lindex $supply 0] [lindex $time end] "the supply reaches 1.62 V"]
 }
 
 proc measure::ramp {fast slow vdd} {
-    set t1 [ramp_time $fast $vdd]
-    set t20 [ramp_time $slow $vdd]
-    return [list [list t1_us [expr {$t1 * 1e6}] t20_us [expr {$t20 * 1e6}] \
-        diff_us [expr {abs($t1 - $t20) * 1e6}]] {}]
+    lassign [ramp_time $fast $vdd] t1 late1
+    lassign [ramp_time $slow $vdd] t20 late20
+    set figures [list t1_us [expr {$t1 * 1e6}] t20_us [expr {$t20 * 1e6}]]
+    if {$late1 || $late20} {
+        return [list $figures {} [list "READY is later than a ramp's window, so there is no difference to give"]]
+    }
+    lappend figures diff_us [expr {abs($t1 - $t20) * 1e6}]
+    return [list $figures {} {}]
 }
 
 # duty of CLK over 16 whole periods after READY
@@ -201,13 +235,16 @@ proc measure::duty {table vdd} {
         set high [expr {$high + $fall - $rise}]
     }
     set total [expr {[lindex $edges end] - [lindex $edges 0]}]
-    return [list [list duty_pct [expr {100.0 * $high / $total}]] {}]
+    return [list [list duty_pct [expr {100.0 * $high / $total}]] {} {}]
 }
 
 proc measure::report {result} {
-    lassign $result figures errors
+    lassign $result figures errors notes
     foreach {name value} $figures {
         puts [format "%s = %.6g" $name $value]
+    }
+    foreach message $notes {
+        puts stderr "measure: note: $message"
     }
     foreach message $errors {
         puts stderr "measure: $message"

@@ -8,15 +8,16 @@ VIO vio 0 PWL(0 0 0.2u 0 {0.2u + tramp} {vdd})
 REN vio en 1k
 
 .control
+* each run leaves 25 us after the supply crosses 1.62 V, which it does by 1.2 us and 20.2 us
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(ready)
-tran 2n 24u
+tran 2n 26.4u
 let supply = v(vdd)
 wrdata ramp1.txt supply ready
 alterparam tramp=20u
 reset
-tran 2n 44u
+tran 2n 45.4u
 let supply = v(vdd)
 wrdata ramp20.txt supply ready
 .endc

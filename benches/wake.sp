@@ -5,12 +5,14 @@
 * supplies and enable
 VDD vdd 0 {vdd}
 VIO vio 0 {vdd}
-VEN en_drive 0 PWL(0 0 1u 0 1.001u {vdd} 21.03u {vdd} 21.031u 0 26u 0 26.001u {vdd})
+* each enable leaves 25 us for READY, and the first 4.5 us more for 16 clock periods; the fall
+* lands at an arbitrary clock phase
+VEN en_drive 0 PWL(0 0 1u 0 1.001u {vdd} 31.03u {vdd} 31.031u 0 36u 0 36.001u {vdd})
 REN en_drive en 1k
 
 .control
 save v(en) v(xmacro.fire) v(ready) v(clk) i(vdd) v(xmacro.d) v(xmacro.dref) v(xtal)
-tran 2n 44u
+tran 2n 61.2u
 set wr_singlescale
 set wr_vecnames
 let en = v(en)

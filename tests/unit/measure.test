@@ -56,6 +56,15 @@ proc rows {signals} {
     return $rows
 }
 
+# rows up to a time, so that a table can end before 1 ms
+proc until {rows end} {
+    set kept {}
+    foreach row $rows {
+        if {[lindex $row 0] <= $end} { lappend kept $row }
+    }
+    return $kept
+}
+
 proc step {time {low 0.0} {top 1.8}} {
     return [list [list 0.0 $low] [list $time $low] [list [expr {$time + 1e-9}] $top] [list 1e-3 $top]]
 }
@@ -64,7 +73,7 @@ proc level {value} { return [list [list 0.0 $value] [list 1e-3 $value]] }
 
 # 4 MHz clock from 12 us with 100 ns high, READY at 12 us, EN at 1 us, FIRE at 4 us
 proc wake_case {args} {
-    array set option {clock_high 100e-9 fire {} en {} ready {} clock {} supply -400e-6 drain 1.353}
+    array set option {clock_high 100e-9 fire {} en {} ready {} clock {} supply -400e-6 drain 1.353 end 1e-3}
     array set option $args
     if {$option(fire) eq ""} { set option(fire) [step 4e-6] }
     if {$option(en) eq ""} { set option(en) [step 1e-6] }
@@ -72,7 +81,7 @@ proc wake_case {args} {
     if {$option(clock) eq ""} { set option(clock) [square 12e-6 250e-9 $option(clock_high) 30] }
     set signals [list $option(en) $option(fire) $option(ready) $option(clock) \
         [level $option(supply)] [level $option(drain)] [level 1.350]]
-    return [write_table wake.txt "time en fire ready clk i_vdd d dref" [rows $signals]]
+    return [write_table wake.txt "time en fire ready clk i_vdd d dref" [until [rows $signals] $option(end)]]
 }
 
 proc figure {result name} {
@@ -126,10 +135,34 @@ test wake-two-enables "each enable period gives its own FIRE count and wake-up" 
     list [figure $result fire_edges] [lmap value [figure $result t_ready_us] {format %.3f $value}]
 } -result {{1 2} {11.000 11.000}}
 
-test wake-no-ready "a missing READY is an error, not a figure" -body {
+test wake-late-ready "a READY later than a long window prints the window's length, which fails the row" -body {
     set result [measure::wake [measure::read_table [wake_case ready [level 0.0]]] 1.8]
+    list [near [figure $result t_ready_us] 999.0 0.01] [figure $result clk_mhz] [llength [lindex $result 1]] \
+        [llength [lindex $result 2]]
+} -result {1 {} 0 2}
+
+test wake-short-window "a window under the wake-up limit with no READY is an error, not a figure" -body {
+    set en {{0 0} {1e-6 0} {1.001e-6 1.8} {20e-6 1.8} {20.001e-6 0} {1e-3 0}}
+    set result [measure::wake [measure::read_table [wake_case en $en ready [level 0.0]]] 1.8]
     list [figure $result t_ready_us] [llength [lindex $result 1]]
-} -result {{} 2}
+} -result {{} 1}
+
+test wake-clock-across-power-down "16 periods that would run past EN's fall give no frequency" -body {
+    # READY at 24 us, EN falls at 26 us and rises again at 30 us; the clock runs on throughout
+    set en {{0 0} {1e-6 0} {1.001e-6 1.8} {26e-6 1.8} {26.001e-6 0} {30e-6 0} {30.001e-6 1.8} {1e-3 1.8}}
+    set ready {{0 0} {24e-6 0} {24.001e-6 1.8} {26e-6 1.8} {26.001e-6 0} {1e-3 0}}
+    set clock [square 24e-6 250e-9 100e-9 100]
+    set result [measure::wake [measure::read_table [wake_case en $en ready $ready clock $clock]] 1.8]
+    list [format %.3f [lindex [figure $result t_ready_us] 0]] [figure $result clk_mhz] \
+        [llength [lindex $result 1]] [llength [lindex $result 2]]
+} -result {23.000 {} 0 2}
+
+test wake-late-second "a late re-enable prints its window's length and the first wake-up still counts" -body {
+    set en {{0 0} {1e-6 0} {1.001e-6 1.8} {18e-6 1.8} {18.001e-6 0} {20e-6 0} {20.001e-6 1.8} {47e-6 1.8}}
+    set ready {{0 0} {12e-6 0} {12.001e-6 1.8} {18e-6 1.8} {18.001e-6 0} {47e-6 0}}
+    set result [measure::wake [measure::read_table [wake_case en $en ready $ready end 47e-6]] 1.8]
+    list [lmap value [figure $result t_ready_us] {format %.2f $value}] [near [figure $result clk_mhz] 4.0 1e-6]
+} -result {{11.00 27.00} 1}
 
 test duty-known "40 percent high" -body {
     set path [write_table duty.txt "time ready clk" [rows [list [step 12e-6] [square 12e-6 250e-9 100e-9 30]]]]
@@ -155,6 +188,20 @@ test ramp-both-orders "the difference is a magnitude either way" -body {
     list [near [figure $first t1_us] 13.0 0.002] [near [figure $first t20_us] 14.5 0.002] \
         [near [figure $first diff_us] 1.5 0.002] [near [figure $second diff_us] 1.5 0.002]
 } -result {1 1 1 1}
+
+test ramp-late "a READY later than the ramp's window prints the window, and no difference" -body {
+    set a [ramp_case r1.txt 1e-6 14e-6]
+    set supply [list {0 0} {20e-6 1.62} {50e-6 1.62}]
+    set b [measure::read_table [write_table late.txt "time supply ready" [until [rows [list $supply [level 0.0]]] 50e-6]]]
+    set result [measure::ramp $a $b 1.62]
+    list [near [figure $result t20_us] 30.0 0.002] [figure $result diff_us] [llength [lindex $result 2]]
+} -result {1 {} 1}
+
+test ramp-short "a ramp window under the wake-up limit with no READY fails" -body {
+    set supply [list {0 0} {20e-6 1.62} {40e-6 1.62}]
+    set b [measure::read_table [write_table short20.txt "time supply ready" [until [rows [list $supply [level 0.0]]] 40e-6]]]
+    measure::ramp [ramp_case r1.txt 1e-6 14e-6] $b 1.62
+} -returnCodes error -match glob -result "READY does not rise*"
 
 test read-missing "a missing table fails" -body {
     measure::read_table [file join $folder none.txt]
