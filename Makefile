@@ -6,9 +6,13 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export HOME ?= /tmp
 
-.PHONY: all netlists cosim layout test unit signoff wake pending clean
+.PHONY: setup all netlists cosim layout test unit signoff wake pending clean
 
 all: netlists cosim
+
+# Debian packages that are missing (the plots' gnuplot among them)
+setup:
+	bash scripts/setup.sh
 
 # simulation netlists carry the estimated wire loads, LVS netlists leave them out
 netlists: $(CELLS:%=$(BUILD)/xschem/%.spice) $(CELLS:%=$(BUILD)/xschem/lvs/%.spice)
@@ -56,11 +60,11 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: all unit qualifier-check signoff pending
+test: setup all unit qualifier-check signoff pending
 
 # the whole circuit from enable at the typical corner, with a plot of XTAL, D and CLK
-wake: all
-	signoff sim signoff/iriwake.toml wake --corner typical
+wake: setup all
+	signoff sim signoff/iriwake.toml wake --corner typical --samples 0
 	tclsh doc/plot_wake.tcl $(BUILD)/signoff/iriwake.sim.wake/spec/wake/typical/wake.txt doc/wake_typical.png
 
 clean:
