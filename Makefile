@@ -15,7 +15,17 @@ setup:
 	bash scripts/setup.sh
 
 # simulation netlists carry the estimated wire loads, LVS netlists leave them out
-netlists: $(CELLS:%=$(BUILD)/xschem/%.spice) $(CELLS:%=$(BUILD)/xschem/lvs/%.spice)
+netlists: $(CELLS:%=$(BUILD)/xschem/%.spice) $(CELLS:%=$(BUILD)/xschem/lvs/%.spice) \
+    $(BUILD)/xschem/iw_core.spice $(BUILD)/xschem/lvs/iw_core.spice
+
+# the core: its hand-written level with the four leaves below it
+CORE_CELLS := iw_bias iw_amp iw_limiter iw_startup
+
+$(BUILD)/xschem/iw_core.spice: spice/iw_core.spice $(CORE_CELLS:%=$(BUILD)/xschem/%.spice)
+	cat $^ > $@
+
+$(BUILD)/xschem/lvs/iw_core.spice: spice/iw_core.spice $(CORE_CELLS:%=$(BUILD)/xschem/lvs/%.spice)
+	cat $^ > $@
 
 $(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -30,7 +40,6 @@ $(BUILD)/xschem/lvs/%.spice: xschem/%.sch xschem/%.sym
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit in $@"; rm -f $@; exit 1; }
 
 # layout: each core cell from its Magic script, then the core placed and wired from them
-CORE_CELLS := iw_bias iw_amp iw_limiter iw_startup
 LAYOUT_CELLS := $(foreach cell,$(CORE_CELLS),$(if $(wildcard layout/$(cell).tcl),$(cell)))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
