@@ -13,7 +13,7 @@ IAC 0 xtal dc 0 ac 1
 .control
 op
 print v(xamp.xr) v(xlim.nt) v(xtal) v(g) v(d) v(dref) v(xlim.s) v(xlim.t) v(iptat) v(nb)
-print @m.xamp.xmi3_1.msky130_fd_pr__nfet_01v8[id] @m.xamp.xmir.msky130_fd_pr__nfet_01v8[id] @m.xamp.xm3_1.msky130_fd_pr__nfet_01v8[gm] @m.xamp.xm3_1.msky130_fd_pr__nfet_01v8[gmbs] @m.xamp.xm3_1.msky130_fd_pr__nfet_01v8[id]
+print @m.xamp.xmir.msky130_fd_pr__nfet_01v8[id] @m.xamp.xm3r.msky130_fd_pr__nfet_01v8[gm] @m.xamp.xm3r.msky130_fd_pr__nfet_01v8[gmbs] @m.xamp.xm3r.msky130_fd_pr__nfet_01v8[id]
 print @m.xlim.xmt2.msky130_fd_pr__nfet_01v8[id] @m.xlim.xma.msky130_fd_pr__nfet_01v8[gm] @m.xlim.xmns.msky130_fd_pr__nfet_01v8[id]
 ac lin 5 2e6 6e6
 print vr(xtal) vi(xtal) vr(d) vi(d) vr(g) vi(g)
