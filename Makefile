@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export HOME ?= /tmp
 
-.PHONY: setup all netlists cosim layout test unit signoff wake pending clean
+.PHONY: setup all netlists cosim layout test unit signoff wake pending crossings clean
 
 all: netlists cosim
 
@@ -75,6 +75,13 @@ test: setup all unit qualifier-check signoff pending
 wake: setup all
 	signoff sim signoff/iriwake.toml wake --corner typical --samples 0
 	tclsh doc/plot_wake.tcl $(BUILD)/signoff/iriwake.sim.wake/spec/wake/typical/wake.txt doc/wake_typical.png
+
+# each block's shortest bench at the specification's crossings, outside CI (doc/crossings.md)
+CROSSINGS := slow_cold,ss_hot,ff_cold,fast_hot_low_supply,ss_passives_low,ff_passives_high
+
+crossings: all
+	signoff sim benches/crossings/crossings.toml zpin kick trip refstart refloop squarer \
+	    --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings
 
 clean:
 	rm -rf $(BUILD)
