@@ -8,7 +8,7 @@ export HOME ?= /tmp
 
 .PHONY: setup all netlists cosim layout test unit signoff wake pending crossings clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # Debian packages that are missing (the plots' gnuplot among them)
 setup:
@@ -43,7 +43,9 @@ $(BUILD)/xschem/lvs/%.spice: xschem/%.sch xschem/%.sym
 LAYOUT_CELLS := $(foreach cell,$(CORE_CELLS),$(if $(wildcard layout/$(cell).tcl),$(cell)))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds)
+layout: $(LAYOUT_CELLS:%=$(BUILD)/layout/%.gds) $(if $(filter 4,$(words $(LAYOUT_CELLS))),$(BUILD)/layout/iw_core.gds)
+
+$(BUILD)/layout/iw_core.gds: $(CORE_CELLS:%=$(BUILD)/layout/%.gds)
 
 # Magic reads standard input after a script error and exits 0, so the GDS is checked for
 $(BUILD)/layout/%.gds: layout/%.tcl
@@ -51,6 +53,10 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	rm -f $(@D)/$*.mag $@
 	cd $(@D) && $(MAGIC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
 	@test -f $@ || { tail -20 $(@D)/$*.log; echo "no GDS from $<"; exit 1; }
+
+# the core's layout for the datasheet
+doc/iw_core_layout.png: $(BUILD)/layout/iw_core.gds doc/plot_layout.py
+	klayout -zz -rd gds=$< -rd png=$@ -r doc/plot_layout.py
 
 # sign-off on every configuration, then the open items
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
