@@ -52,9 +52,9 @@ C {lab_pin.sym} 180 -360 0 0 {name=l8 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 220 -330 0 1 {name=l9 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -360 0 1 {name=l10 sig_type=std_logic lab=VSS}
 N 320 -420 320 -390 {lab=PG}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -360 0 0 {name=CPG model=cap_mim_m3_1 spiceprefix=X W=40 L=40 MF=1}
-T {3.2 pF, so G ramps up
-over a microsecond or more} 260 -300 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -360 0 0 {name=CPG[3:0] model=cap_mim_m3_1 spiceprefix=X W=19.9 L=19.9 MF=1}
+T {3.2 pF, so G ramps up over a microsecond or
+more; four units, the kit's MIM stops at 30 um} 260 -300 0 0 0.25 0.25 {}
 C {lab_pin.sym} 320 -330 0 1 {name=l11 sig_type=std_logic lab=VSS}
 N 320 -420 420 -420 {lab=PG}
 N 420 -420 420 -480 {lab=PG}
@@ -140,9 +140,9 @@ N 500 340 640 340 {lab=NT}
 N 340 340 340 370 {lab=NT}
 N 480 340 480 370 {lab=NT}
 N 640 340 640 370 {lab=NT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 340 400 0 0 {name=CNT model=cap_mim_m3_1 spiceprefix=X W=50 L=50 MF=1}
-T {5 pF, IPTAT charges
-it in about 300 ns} 240 460 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 340 400 0 0 {name=CNT[3:0] model=cap_mim_m3_1 spiceprefix=X W=24.9 L=24.9 MF=1}
+T {5 pF in four units, IPTAT
+charges it in about 300 ns} 240 460 0 0 0.25 0.25 {}
 N 340 430 340 560 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 460 400 0 0 {name=MNS model=nfet_01v8 spiceprefix=X W=0.42 L=4 nf=1 mult=1}
 T {about 0.3 uA, ramps the tail
@@ -163,9 +163,10 @@ N 1300 -200 1380 -200 {lab=G}
 C {lab_pin.sym} 1000 -200 0 0 {name=l31 sig_type=std_logic lab=G}
 C {iopin.sym} 1380 -200 0 0 {name=p_G lab=G}
 N 1040 -200 1040 -150 {lab=G}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -120 0 0 {name=CC model=cap_mim_m3_1 spiceprefix=X W=60 L=60 MF=1}
-T {7.4 pF, its current returns through RLS,
-so tau_a = (R1 + RLS) Cc near 30 ns} 1000 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -120 0 0 {name=CC[3:0] model=cap_mim_m3_1 spiceprefix=X W=29.9 L=29.9 MF=1}
+T {7.25 pF, its current returns through RLS,
+so tau_a = (R1 + RLS) Cc near 30 ns; four
+29.9 um units hold the value of one 60 um plate} 1000 -40 0 0 0.25 0.25 {}
 N 1040 -90 1040 -60 {lab=VSS}
 C {lab_pin.sym} 1040 -60 0 1 {name=l32 sig_type=std_logic lab=VSS}
 N 1200 -200 1200 -150 {lab=G}
