@@ -88,13 +88,13 @@ N 560 -180 620 -180 {lab=G}
 C {lab_pin.sym} 560 -180 0 0 {name=l18 sig_type=std_logic lab=G}
 N 820 -210 820 -150 {lab=GB}
 C {lab_wire.sym} 820 -180 3 0 {name=l19 sig_type=std_logic lab=GB}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -120 0 0 {name=MA model=nfet_01v8 spiceprefix=X W=90 L=0.15 nf=18 mult=1}
-T {W/L 600 keeps 50 uA
-in weak inversion} 640 -80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 -120 0 0 {name=MA[1:0] model=nfet_01v8 spiceprefix=X W=45 L=0.15 nf=9 mult=1}
+T {W/L 600 keeps 50 uA in weak inversion;
+two halves, common centroid with XMB} 380 -95 0 0 0.25 0.25 {}
 C {lab_pin.sym} 620 -120 0 1 {name=l20 sig_type=std_logic lab=VSS}
 N 380 -120 580 -120 {lab=D}
 C {iopin.sym} 380 -120 0 1 {name=p_D lab=D}
-C {sky130_fd_pr/nfet_01v8.sym} 840 -120 0 1 {name=MB model=nfet_01v8 spiceprefix=X W=90 L=0.15 nf=18 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 840 -120 0 1 {name=MB[1:0] model=nfet_01v8 spiceprefix=X W=45 L=0.15 nf=9 mult=1}
 T {twin of XMA} 870 -80 0 0 0.25 0.25 {}
 C {lab_pin.sym} 820 -120 0 0 {name=l21 sig_type=std_logic lab=VSS}
 N 860 -120 940 -120 {lab=DREF}
@@ -106,9 +106,9 @@ N 720 -40 820 -40 {lab=S}
 C {lab_wire.sym} 680 -40 0 0 {name=l22 sig_type=std_logic lab=S}
 
 N 720 -40 720 10 {lab=S}
-C {sky130_fd_pr/nfet_01v8.sym} 700 40 0 0 {name=MT2 model=nfet_01v8 spiceprefix=X W=40 L=1 nf=10 mult=1}
-T {ten units of the IPTAT diode,
-I2 near 100 uA at 27 C} 760 110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 40 0 0 {name=MT2[9:0] model=nfet_01v8 spiceprefix=X W=4 L=1 nf=1 mult=1}
+T {ten units of the IPTAT diode, drawn in one
+row with it, I2 near 100 uA at 27 C} 760 110 0 0 0.25 0.25 {}
 C {lab_pin.sym} 720 40 0 1 {name=l23 sig_type=std_logic lab=VSS}
 N 720 70 720 560 {lab=VSS}
 
