@@ -257,6 +257,8 @@ foreach x [list $x_d0 $x_d1] {
 }
 
 # ---------------------------------------------------------------- tail mirror
+# Every unit gets its own diffusion, because the IPTAT diode in the middle of the row must not
+# share a drain strip with a tail unit.
 set y_tail 24.5
 set tail_roles {dummy tail tail tail tail tail diode tail tail tail tail tail dummy}
 set vss_bus $y_tail
