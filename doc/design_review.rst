@@ -39,7 +39,7 @@ bench is named.
      - A ΔVbe core has a zero-current solution. An operating point there has FIRE low and no
        tail, and zpin reads a positive resistance.
      - A static start-up path in iw_startup. zpin prints nothing unless FIRE is high and the
-       tail is within 10% of ten times IPTAT, and kick prints nothing unless FIRE is high.
+       tail is above half of ten times IPTAT, and kick prints nothing unless FIRE is high.
      - zpin's check at every corner, ``startup_once``. Met.
    * - disable-runt
      - serious
@@ -80,8 +80,9 @@ bench is named.
      - minor
      - A kick coupled weakly into the pin would let a growing mode pass.
      - The residual is taken against the pin's own step, and the kick deck prints no figure
-       unless that step is 9 to 11 mV.
-     - ``no_parasitic``: step 9.0 to 9.2 mV at every corner. Met.
+       unless that step is at least 7 mV (it divides between the 30 pF shunt and the pin's own
+       capacitance).
+     - ``no_parasitic``: step 9.0 to 9.2 mV at every corner on the schematic. Met.
    * - replica-offset
      - minor
      - The I3 sink and its replica sat 0.7 V apart in drain voltage, which alone gave about

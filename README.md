@@ -25,8 +25,8 @@ glitch-free clock with READY.
 
 The core is iw_amp, iw_limiter, iw_startup and iw_bias. The leaf cells are xschem schematics,
 everything above them is hand-written SPICE, and the qualifier runs inside the whole circuit
-through ngspice's d_cosim with Verilator. No block is drawn yet, so every figure below comes from
-the schematic. See doc/datasheet.md for the design and doc/design_review.rst for the review
+through ngspice's d_cosim with Verilator. The core is drawn in Magic, and the sign-off simulates
+its extracted netlist (capacitance only) with the squarer and qualifier as schematic and RTL. See doc/datasheet.md for the design and doc/design_review.rst for the review
 findings and what covers them.
 
 ## Results
@@ -64,19 +64,25 @@ be. The open items, with their reasons, are in signoff/pending, which `make test
 | `make wake` | builds everything and runs the whole circuit from enable at the typical corner, then plots XTAL, D and CLK to doc/wake_typical.png (needs gnuplot) |
 | `make test` | what CI runs: builds everything from source, runs the unit tests and the qualifier self-check, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
+Both commands first install the Debian packages that are missing (scripts/setup.sh, as root).
+Other targets: `make layout` draws the core, `make doc/iw_core_layout.png` plots it, and
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges
+(outside CI, recorded in doc/crossings.md).
+
 The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice,
-xschem, Verilator, Icarus Verilog and Tcl. Only a run whose last line reads SIGNOFF PASS is signed
+xschem, Magic, Netgen, KLayout (for the layout plot), Verilator, Icarus Verilog and Tcl. Only a run whose last line reads SIGNOFF PASS is signed
 off. SIGNOFF OPEN means every failure is on the pending list, and it is not a sign-off.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| xschem/src | hand-written netlist source of each leaf cell, with the reason for each size |
-| xschem | the schematics and symbols typed out from it by xschem/gen_schematic.tcl (generated, committed) |
+| xschem | the leaf cells' schematics and symbols, drawn by hand: the design's source |
+| layout | one Magic script for each core cell, and iw_core.tcl, which places and wires them |
 | spice | iw_core, iriwake, the qualifier's SPICE view and the bench resonator model |
 | rtl | iw_qualifier.sv and its d_cosim wrapper |
 | benches | the sign-off decks, their measurement script and block testbenches |
 | signoff | configurations, the locked limits (an equal copy) and the pending list |
-| tests | unit tests of the measurement script |
+| tests | unit tests of the measurement scripts, and the planted faults (tests/faults) |
+| scripts | the install step shared by CI and the README's commands |
 | doc | datasheet, design review table, design failure notes, plots |
