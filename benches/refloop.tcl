@@ -2,8 +2,8 @@
 # Phase margin of the start-up control's delta-Vbe reference loop.
 # usage: tclsh benches/refloop.tcl   (a signoff command bench: SIGNOFF_NETLIST, _HEADER, _DIR, _VDD)
 #
-# The loop is broken at the gate of the nfet that sinks the pfet mirror's diode, the one node of
-# the loop that sees only a gate and the amplifier's compensation capacitor. A signoff deck cannot
+# The loop is broken at the gate of the nfet that sinks the pfet mirror's master diode, a node
+# that sees only that gate and the amplifier's output with its compensation. A signoff deck cannot
 # reach inside the cell, so the break is spliced into a copy of the simulated netlist. Extracted
 # netlists renumber their devices, so the nfet is found by its connections, not by its name.
 # Middlebrook's double injection keeps the gate's own loading in the loop:
@@ -51,33 +51,42 @@ proc refloop::subcircuits {lines} {
     return $result
 }
 
-# The break: an nfet whose drain is a diode-connected pfet's gate and whose gate carries a MIM
-# capacitor. Exactly one such device must exist.
+# The break: the nfet that sinks the mirror's master, the diode-connected pfet whose gate drives
+# the most pfets. Exactly one such nfet must exist.
 proc refloop::find_break {lines} {
-    set found {}
+    set best {}
+    set best_fanout 0
     dict for {cell indices} [subcircuits $lines] {
         set diodes {}
-        set capacitor_nets {}
+        set fanout [dict create]
         foreach index $indices {
             lassign [device [lindex $lines $index]] name nodes model
-            if {[string match *pfet* $model] && [lindex $nodes 0] eq [lindex $nodes 1]} {
-                lappend diodes [lindex $nodes 0]
-            }
-            if {[string match *cap_mim* $model]} {
-                lappend capacitor_nets {*}[lrange $nodes 0 1]
-            }
-        }
-        foreach index $indices {
-            lassign [device [lindex $lines $index]] name nodes model
-            if {![string match *nfet* $model]} continue
+            if {![string match *pfet* $model]} continue
             lassign $nodes drain gate
-            if {$drain in $diodes && $gate in $capacitor_nets && $drain ne $gate} {
-                lappend found [list $cell $index $gate]
+            dict incr fanout $gate
+            if {$drain eq $gate} { lappend diodes $drain }
+        }
+        foreach diode $diodes {
+            set count [dict get $fanout $diode]
+            if {$count > $best_fanout} {
+                set best_fanout $count
+                set best [list $cell $diode]
+            } elseif {$count == $best_fanout} {
+                lappend best $cell $diode
             }
         }
     }
+    if {[llength $best] != 2} { error "no single mirror master among the pfet diodes" }
+    lassign $best cell master
+    set found {}
+    foreach index [dict get [subcircuits $lines] $cell] {
+        lassign [device [lindex $lines $index]] name nodes model
+        if {![string match *nfet* $model]} continue
+        lassign $nodes drain gate
+        if {$drain eq $master && $gate ne $drain} { lappend found [list $cell $index $gate] }
+    }
     if {[llength $found] != 1} {
-        error "expected one loop break (nfet from a MIM-loaded gate into a pfet diode), found [llength $found]"
+        error "expected one loop break (nfet into the mirror master $master), found [llength $found]"
     }
     return [lindex $found 0]
 }

@@ -80,32 +80,43 @@ test loop-gain-combination {Tv and Ti combine to A ZL / (ZL + Zs), not to Tv} -b
         [expr {abs($re - [lindex $tv 0]) > 1}]
 } -result {1 1 1}
 
-# netlists for the break search
+# netlists for the break search: the master diode pgate drives three pfets, amp drives two
 set diode "XMP3 pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=8 nf=4"
+set mirror "XMP1 emit pgate VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=8\nXMP4 IPTAT pgate VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=8"
 set sink "XMN3 pgate cgate VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=2\n+ nf=1"
-set other "XMN1 amp emit cgate VSS sky130_fd_pr__nfet_01v8 l=4 w=16 nf=2"
-set mim "XC1 cgate VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18"
+set amp "XMP5 amp amp VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=8\nXMP6 cgate amp VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=8"
+set other "XMN1 amp emit tail VSS sky130_fd_pr__nfet_01v8 l=4 w=16 nf=2"
 
-test find-break {the sink of the diode with a MIM at its gate is found, continuation joined} -body {
-    set lines [split ".subckt ref VDD VSS\n$other\n$diode\n$sink\n$mim\n.ends" \n]
+test find-break {the sink of the pfet diode with the largest fan-out is found, continuation joined} -body {
+    set lines [split ".subckt ref VDD VSS\n$amp\n$other\n$diode\n$mirror\n$sink\n.ends" \n]
     lassign [refloop::find_break $lines] cell index gate
     list $cell $gate [lindex [regexp -all -inline {\S+} [lindex $lines $index]] 0]
 } -result {ref cgate XMN3}
 
+test find-break-order {the master is found whichever diode comes first} -body {
+    set lines [split ".subckt ref VDD VSS\n$diode\n$mirror\n$sink\n$amp\n$other\n.ends" \n]
+    lindex [refloop::find_break $lines] 2
+} -result cgate
+
 test splice {the break device's gate moves to loop_load and the probe sits between} -body {
-    set lines [split ".subckt ref VDD VSS\n$diode\n$sink\n$mim\n.ends" \n]
+    set lines [split ".subckt ref VDD VSS\n$amp\n$other\n$diode\n$mirror\n$sink\n.ends" \n]
     lassign [refloop::splice [split [join $lines \n] \n]] spliced
     lsearch -all -inline -regexp $spliced {loop}
 } -match glob -result {{XMN3 pgate loop_load VSS VSS *} {vloop_probe loop_load cgate dc 0 ac 0} {iloop_probe 0 cgate dc 0 ac 0}}
 
-test find-break-none {no MIM at the gate: no break, an error} -body {
-    refloop::find_break [split ".subckt ref VDD VSS\n$diode\n$sink\n.ends" \n]
+test find-break-none {no nfet into the master: no break, an error} -body {
+    refloop::find_break [split ".subckt ref VDD VSS\n$diode\n$mirror\n$amp\n$other\n.ends" \n]
 } -returnCodes error -match glob -result {*found 0*}
 
-test find-break-two {two candidates: an error} -body {
+test find-break-two {two nfets into the master: an error} -body {
     set second "XMN9 pgate cgate VSS VSS sky130_fd_pr__nfet_01v8 l=4 w=2 nf=1"
-    refloop::find_break [split ".subckt ref VDD VSS\n$diode\n$sink\n$second\n$mim\n.ends" \n]
+    refloop::find_break [split ".subckt ref VDD VSS\n$diode\n$mirror\n$sink\n$second\n.ends" \n]
 } -returnCodes error -match glob -result {*found 2*}
+
+test find-break-tie {two diodes of equal fan-out: an error} -body {
+    set one "XMP1 emit pgate VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=8"
+    refloop::find_break [split ".subckt ref VDD VSS\n$diode\n$one\n$amp\n$sink\n.ends" \n]
+} -returnCodes error -match glob -result {no single mirror master*}
 
 test netlist-missing {a missing netlist fails} -body {
     refloop::read_netlist [file join $folder none.spice]
