@@ -9,58 +9,20 @@
 # Middlebrook's double injection keeps the gate's own loading in the loop:
 #   T = (Tv Ti - 1) / (Tv + Ti + 2)
 
+source [file join [file dirname [info script]] netlist.tcl]
+
 namespace eval refloop {}
-
-# netlist as logical lines, continuations joined
-proc refloop::read_netlist {path} {
-    if {![file readable $path]} { error "no netlist $path" }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    regsub -all {\n\+} $text " " text
-    set lines [split $text \n]
-    if {![llength [lsearch -all -regexp $lines {^\s*\.subckt\s}]]} { error "netlist $path holds no subcircuit" }
-    return $lines
-}
-
-# instance line: name, nodes and model of a kit device
-proc refloop::device {line} {
-    set words [regexp -all -inline {\S+} $line]
-    set model [lsearch -inline -glob $words sky130_fd_pr__*]
-    if {$model eq ""} { return {} }
-    set index [lsearch -exact $words $model]
-    return [list [lindex $words 0] [lrange $words 1 [expr {$index - 1}]] $model]
-}
-
-# subcircuit bodies: name -> list of line indices
-proc refloop::subcircuits {lines} {
-    set result [dict create]
-    set current ""
-    set index 0
-    foreach line $lines {
-        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
-            set current $name
-            dict set result $name {}
-        } elseif {[regexp -nocase {^\s*\.ends} $line]} {
-            set current ""
-        } elseif {$current ne ""} {
-            dict lappend result $current $index
-        }
-        incr index
-    }
-    return $result
-}
 
 # The break: the nfet that sinks the mirror's master, the diode-connected pfet whose gate drives
 # the most pfets. Exactly one such nfet must exist.
 proc refloop::find_break {lines} {
     set best {}
     set best_fanout 0
-    dict for {cell indices} [subcircuits $lines] {
+    dict for {cell indices} [netlist::subcircuits $lines] {
         set diodes {}
         set fanout [dict create]
         foreach index $indices {
-            lassign [device [lindex $lines $index]] name nodes model
+            lassign [netlist::device [lindex $lines $index]] name nodes model
             if {![string match *pfet* $model]} continue
             lassign $nodes drain gate
             dict incr fanout $gate
@@ -79,8 +41,8 @@ proc refloop::find_break {lines} {
     if {[llength $best] != 2} { error "no single mirror master among the pfet diodes" }
     lassign $best cell master
     set found {}
-    foreach index [dict get [subcircuits $lines] $cell] {
-        lassign [device [lindex $lines $index]] name nodes model
+    foreach index [dict get [netlist::subcircuits $lines] $cell] {
+        lassign [netlist::device [lindex $lines $index]] name nodes model
         if {![string match *nfet* $model]} continue
         lassign $nodes drain gate
         if {$drain eq $master && $gate ne $drain} { lappend found [list $cell $index $gate] }
@@ -100,21 +62,6 @@ proc refloop::splice {lines} {
         "vloop_probe loop_load $gate dc 0 ac 0" \
         "iloop_probe 0 $gate dc 0 ac 0"]
     return [list $spliced $cell $gate]
-}
-
-# instance path of a subcircuit below the deck's top instance of top_cell
-proc refloop::instance_path {lines cell top_instance top_cell} {
-    if {$cell eq $top_cell} { return $top_instance }
-    dict for {parent indices} [subcircuits $lines] {
-        foreach index $indices {
-            set words [regexp -all -inline {\S+} [lindex $lines $index]]
-            if {[string match -nocase x* [lindex $words 0]] && [lindex $words end] eq $cell} {
-                set above [instance_path $lines $parent $top_instance $top_cell]
-                if {$above ne ""} { return "$above.[string tolower [lindex $words 0]]" }
-            }
-        }
-    }
-    return ""
 }
 
 # complex numbers as {re im}
@@ -251,36 +198,20 @@ proc refloop::main {} {
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR SIGNOFF_VDD} {
         if {![info exists ::env($name)]} { error "$name unset" }
     }
-    set lines [read_netlist $::env(SIGNOFF_NETLIST)]
+    set lines [netlist::read_netlist $::env(SIGNOFF_NETLIST)]
     lassign [splice $lines] spliced cell gate
-    set has_core [expr {[lsearch -regexp $lines {(?i)^\s*\.subckt\s+iw_core\s}] >= 0}]
-    set path [instance_path [concat $spliced [split [read_core $has_core] \n]] $cell xcore iw_core]
+    lassign [netlist::with_core $spliced] whole has_core
+    set path [netlist::instance_path $whole $cell xcore iw_core]
     if {$path eq ""} { error "subcircuit $cell is not below iw_core" }
 
     set folder $::env(SIGNOFF_DIR)
     set copy [file join $folder refloop_cells.spice]
-    set handle [open $copy w]
-    puts $handle [join $spliced \n]
-    close $handle
-    set deck [file join $folder refloop.sp]
-    set handle [open $deck w]
-    puts $handle [deck $copy $::env(SIGNOFF_HEADER) $::env(SIGNOFF_VDD) $path $gate $has_core]
-    close $handle
-
-    set log [file join $folder refloop.log]
-    cd $folder
-    if {[catch {exec ngspice -b $deck -o $log} message]} {
-        if {![file exists [file join $folder current.txt]]} { error "ngspice failed: see $log" }
-    }
-    set handle [open $log]
-    set text [read $handle]
-    close $handle
-    # the operating point may fall back on a transient one, which is judged by FIRE below
-    if {[regexp -nocase -line {^.*(error|transient op failed|too small).*$} $text line]} {
-        error "ngspice reported '$line': see $log"
-    }
+    netlist::write $copy $spliced
+    netlist::write [file join $folder refloop.sp] \
+        [list [deck $copy $::env(SIGNOFF_HEADER) $::env(SIGNOFF_VDD) $path $gate $has_core]]
+    set text [netlist::run $folder refloop.sp refloop.log]
     if {![regexp {refloop_fire = (\S+)} $text -> fired] || ![string is double -strict $fired]} {
-        error "no operating point: see $log"
+        error "no operating point: see [file join $folder refloop.log]"
     }
     # the reference's zero state leaves FIRE low, and its loop has no gain
     if {$fired < 0.7} { error "FIRE is low at the operating point, so the reference has not started" }
@@ -290,15 +221,6 @@ proc refloop::main {} {
     lassign [sweep_gains $voltage $current] freqs gains
     puts [format "pm_deg = %.4g" [phase_margin $freqs $gains]]
     return 0
-}
-
-# hand-written level above the leaves, when the netlist has no iw_core of its own
-proc refloop::read_core {has_core} {
-    if {$has_core} { return "" }
-    set handle [open spice/iw_core.spice]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # wrdata with wr_singlescale: frequency, then real and imaginary columns of each name

@@ -119,11 +119,11 @@ test find-break-tie {two diodes of equal fan-out: an error} -body {
 } -returnCodes error -match glob -result {no single mirror master*}
 
 test netlist-missing {a missing netlist fails} -body {
-    refloop::read_netlist [file join $folder none.spice]
+    netlist::read_netlist [file join $folder none.spice]
 } -returnCodes error -match glob -result {no netlist*}
 
 test netlist-garbled {a netlist with no subcircuit fails} -body {
-    refloop::read_netlist [write_file garbled.spice "XMN3 a b c d sky130_fd_pr__nfet_01v8\n"]
+    netlist::read_netlist [write_file garbled.spice "XMN3 a b c d sky130_fd_pr__nfet_01v8\n"]
 } -returnCodes error -match glob -result {*no subcircuit*}
 
 test pairs-garbled {a sweep row with a word in it fails} -body {
