@@ -22,11 +22,13 @@ XSQNB 0 nb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8
 .option method=gear
 
 .control
-save v(vdd) v(en) @IPTAT@
+save v(vdd) v(en) v(fire) @IPTAT@
 
 * Each case: t0 is the later of enable and the supply reaching 1.62 V (its top when that is
 * 1.62 V), the settled IPTAT is its mean over the last 2 us, and t_start_us runs from t0 to the
-* last sample outside 5% of it. A reference still in its zero state prints no figure.
+* last sample outside 5% of it before FIRE starts to rise. A reference still in its zero state prints no
+* figure. FIRE's step is left out because it charges the limiter's tail capacitor from IPTAT, a
+* load step of normal operation that comes a whole hold time after the reference has started.
 
 * 1 us ramp
 tran 5n 16.2u 0 10n
@@ -37,7 +39,9 @@ let level = 1.62 - (top lt 1.621)*(1.621 - top)
 let t_supply = vecmin(time + (supply lt level))
 let t_enable = vecmin(time + (v(en) lt 0.5*supply))
 let t0 = t_supply + (t_enable gt t_supply)*(t_enable - t_supply)
-let outside = abs(@IPTAT@ - settled) gt 0.05*settled
+let fire_high = (v(fire) gt 0.1*supply)*(supply gt 1)
+let t_fire = vecmin(time + 1*(1 - fire_high))
+let outside = (abs(@IPTAT@ - settled) gt 0.05*settled)*(time lt t_fire)
 let t_last = vecmax(time*outside)
 let t_start_us = 0.5e6*((t_last - t0) + abs(t_last - t0))
 let iptat_ua = 1e6*settled
@@ -60,7 +64,9 @@ let level = 1.62 - (top lt 1.621)*(1.621 - top)
 let t_supply = vecmin(time + (supply lt level))
 let t_enable = vecmin(time + (v(en) lt 0.5*supply))
 let t0 = t_supply + (t_enable gt t_supply)*(t_enable - t_supply)
-let outside = abs(@IPTAT@ - settled) gt 0.05*settled
+let fire_high = (v(fire) gt 0.1*supply)*(supply gt 1)
+let t_fire = vecmin(time + 1*(1 - fire_high))
+let outside = (abs(@IPTAT@ - settled) gt 0.05*settled)*(time lt t_fire)
 let t_last = vecmax(time*outside)
 let t_start_us = 0.5e6*((t_last - t0) + abs(t_last - t0))
 let iptat_ua = 1e6*settled
@@ -85,7 +91,9 @@ let level = 1.62 - (top lt 1.621)*(1.621 - top)
 let t_supply = vecmin(time + (supply lt level))
 let t_enable = vecmin(time + (v(en) lt 0.5*supply))
 let t0 = t_supply + (t_enable gt t_supply)*(t_enable - t_supply)
-let outside = abs(@IPTAT@ - settled) gt 0.05*settled
+let fire_high = (v(fire) gt 0.1*supply)*(supply gt 1)
+let t_fire = vecmin(time + 1*(1 - fire_high))
+let outside = (abs(@IPTAT@ - settled) gt 0.05*settled)*(time lt t_fire)
 let t_last = vecmax(time*outside)
 let t_start_us = 0.5e6*((t_last - t0) + abs(t_last - t0))
 let iptat_ua = 1e6*settled
