@@ -2,9 +2,10 @@
 
 Iriwake is a 4 MHz single-pin crystal oscillator for SKY130. The crystal connects between XTAL
 and VSS, and the macro gives the pin a negative resistance large enough to start and hold the
-crystal with 30 pF of shunt capacitance. This revision is a first cut: every block exists at
-transistor level and the whole circuit runs at the three corners, but nothing is drawn yet, so
-every figure here is from the schematic with estimated wire loads.
+crystal with 30 pF of shunt capacitance. Every block exists at transistor level and the whole
+circuit runs at the three corners with ten fixed-seed mismatch samples where matching matters.
+The core cells are drawn in Magic, and each figure below says whether it comes from the
+schematic (estimated wire loads) or the extracted layout (capacitance only).
 
 ## Pins
 
@@ -36,7 +37,7 @@ IPTAT, the ΔVbe / Rp current of the start-up control's reference, and the pair'
 ratio of res_high_po resistors.
 
 The dominant pole sits at G. Its capacitor Cc draws its current through RLS as well as R1, so the
-pole is at 1 / ((R1 + RLS) Cc), about 30 ns with Cc = 7.4 pF. Both resistors are res_high_po, so
+pole is at 1 / ((R1 + RLS) Cc), about 30 ns with Cc = 7.25 pF (four 29.9 um MIM units). Both resistors are res_high_po, so
 the pole tracks |Rn0| over the resistor corners and the pin stays stable with 30 pF and no
 crystal.
 
@@ -45,8 +46,8 @@ crystal.
 | Block | Ports | Content | Design current, typical |
 |---|---|---|---|
 | iw_bias | VDD VSS IREF EN NB PB | nfet diode behind a transmission-gate switch, nfet and pfet lines; EN is ENA | 20 uA with IREF |
-| iw_amp | VDD VSS XTAL G D DREF NB EN | M3 as 25 units, R2 as five parallel 9 kohm units, I3 sink of 25 NB units, one-unit replica into 25 R2 | 260 uA |
-| iw_limiter | VDD VSS D DREF G FIRE IPTAT EN NB | weak-inversion pair (W/L 600), R1 near 1 kohm and its twin, RLS, Cc, tail of ten IPTAT diodes steered by FIRE | 100 uA at 27 C |
+| iw_amp | VDD VSS XTAL G D DREF NB EN | M3 as 25 units, R2 as five parallel 9 kohm units, I3 sink of 25 long units (W12 L6) fed from a local copy of NB, a one-unit replica into 25 R2 for DREF | 280 uA |
+| iw_limiter | VDD VSS D DREF G FIRE IPTAT EN NB | weak-inversion pair (W/L 600, two halves each in a common centroid), R1 near 1 kohm and its twin, RLS, Cc, tail of ten IPTAT units steered by FIRE | 100 uA at 27 C |
 | iw_startup | VDD VSS EN NB FIRE IPTAT ENA | 1:8 pnp ΔVbe reference with a static start-up path, divider and Schmitt comparator, 3 us hold, FIRE driver, enable delay | 14 uA plus IPTAT |
 | iw_squarer | VDD VSS D DREF EN NB READY CLKRAW | nfet-input comparator, hysteresis about 40 mV until READY and 10 mV after, CLKRAW low when off | 20 uA |
 | iw_qualifier | CLKRAW EN FIRE CLK READY | SystemVerilog; counts 32 CLKRAW edges after FIRE, then opens a latch clock gate | kit cells only |
@@ -71,10 +72,11 @@ Any EN low clears the hold, FIRE and the edge count, so a re-enable always waits
 
 ![XTAL, D and CLK from enable at the typical corner](wake_typical.png)
 
-The plot is from `make wake` (wake bench, typical corner, schematic). EN rises at 1 us, falls at
-21.03 us inside a CLK high phase, and rises again at 26 us. XTAL rises to about 0.94 V in about
-0.5 us after enable, which is quicker than the 1 us that the plan asked for. The drive bench
-still reads 146 uA peak at 30 pF (typical), but this ramp has not been slowed yet.
+The plot is from `make wake` (wake bench, typical corner, nominal devices). EN rises at 1 us,
+falls at 31.03 us inside a CLK phase, and rises again at 36 us; each enable leaves 25 us for
+READY, so that a wake-up at the limit still gives a figure. XTAL rises in about 0.5 us after
+enable, which is quicker than the 1 us that the plan asked for; the drive bench takes its peak
+current over this ramp too.
 
 ## Performance
 
