@@ -51,7 +51,7 @@ $(BUILD)/layout/iw_core.gds: $(CORE_CELLS:%=$(BUILD)/layout/%.gds)
 $(BUILD)/layout/%.gds: layout/%.tcl
 	@mkdir -p $(@D)
 	rm -f $(@D)/$*.mag $@
-	cd $(@D) && $(MAGIC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || { tail -20 $(@D)/$*.log; exit 1; }
+	cd $(@D) && $(MAGIC) $(CURDIR)/$< </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -f $@ || { tail -20 $(@D)/$*.log; echo "no GDS from $<"; exit 1; }
 
 # the core's layout for the datasheet

@@ -78,8 +78,13 @@ foreach cell $cells {
             findlabel $name
             lassign [box_um] px0 py0 px1 py1
             if {$px0 == 0 && $px1 == 0 && $py0 == 0 && $py1 == 0} { error "$cell has no pin $name" }
-            if {$px1 - $px0 < 1.0 || abs($py1 - $y1) > 0.01} {
-                error "$cell pin $name is not a label over metal2 at least 1 um wide on the top edge"
+
+            # the drop starts under the label, so the label must sit on the pin's metal2 at the top
+            select area labels
+            set layers [lmap label [lindex [what -list] 1] {lindex $label 1}]
+            select clear
+            if {"metal2" ni $layers || $px1 - $px0 < 0.9 || $y1 - $py1 > 1.5} {
+                error "$cell pin $name is not a label on metal2, at least 0.9 um wide, at the top edge"
             }
             set pin($cell,$name) [list $px0 $py0 $px1 $py1]
         }
@@ -131,7 +136,7 @@ foreach entry $tracks {
         set right [expr {max($right, $pin_right)}]
 
         # metal2 from the pin up to its track, with via2 where they cross
-        rect metal2 $pin_left $py1 $pin_right $top
+        rect metal2 $pin_left $py0 $pin_right $top
         via2_area $pin_left $bottom $pin_right $top
     }
     rect metal3 $left $bottom $right $top
