@@ -34,12 +34,17 @@ N 840 1000 900 1000 {}
 N 900 1000 1520 1000 {}
 N 1520 1000 1760 1000 {}
 N 1760 1000 2120 1000 {}
-N 2120 1000 2720 1000 {}
-N 2720 1000 2920 1000 {}
-N 2920 1000 3120 1000 {}
+N 2120 1000 2320 1000 {}
+N 2320 1000 2520 1000 {}
+N 2520 1000 2720 1000 {}
+N 2720 1000 2820 1000 {}
+N 2820 1000 2920 1000 {}
+N 2920 1000 3020 1000 {}
+N 3020 1000 3120 1000 {}
 N 3120 1000 3420 1000 {}
 N 3420 1000 3620 1000 {}
-N 3620 1000 3800 1000 {}
+N 3620 1000 3720 1000 {}
+N 3720 1000 3800 1000 {}
 C {sky130_fd_pr/pfet_01v8.sym} 160 60 0 0 {name=MP10 model=pfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
 N 180 0 180 30 {}
 C {lab_pin.sym} 140 60 0 0 {name=l3 lab=ENA}
@@ -73,9 +78,14 @@ stage of the loop} 440 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 640 60 0 0 {name=MP1 model=pfet_01v8 spiceprefix=X W=8 L=2 nf=4 mult=1}
 N 660 0 660 30 {}
 N 620 60 620 140 {}
-N 660 90 660 400 {}
-N 660 400 660 820 {}
-C {lab_pin.sym} 660 400 0 0 {name=l9 lab=emit1}
+N 660 90 660 200 {}
+C {lab_pin.sym} 660 200 0 0 {name=l9 lab=vref1}
+C {sky130_fd_pr/res_high_po.sym} 660 300 0 0 {name=RY[8:0] model=res_high_po spiceprefix=X W=0.69 L=46.2 mult=1}
+C {lab_pin.sym} 660 270 0 0 {name=l9a lab=vref1,ry[1:8]}
+C {lab_pin.sym} 660 330 0 0 {name=l9b lab=ry[1:8],emit1}
+C {lab_pin.sym} 640 300 0 0 {name=l9c lab=VSS}
+C {lab_pin.sym} 660 420 0 0 {name=l9d lab=emit1}
+N 660 420 660 820 {}
 N 660 60 680 60 {}
 C {lab_pin.sym} 680 60 0 1 {name=l10 lab=VDD}
 C {sky130_fd_pr/pnp_05v5.sym} 640 850 0 0 {name=Q1 model=pnp_05v5_W3p40L3p40 spiceprefix=X m=1}
@@ -86,15 +96,24 @@ T {unit, centre of the 3 x 3} 680 900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 880 60 0 0 {name=MP2 model=pfet_01v8 spiceprefix=X W=8 L=2 nf=4 mult=1}
 N 900 0 900 30 {}
 N 860 60 860 140 {}
-N 900 90 900 300 {}
-N 900 300 900 470 {}
-C {lab_pin.sym} 900 300 0 1 {name=l11 lab=rtop}
+N 900 90 900 200 {}
+C {lab_pin.sym} 900 200 0 1 {name=l11 lab=vref}
+C {sky130_fd_pr/res_high_po.sym} 900 300 0 0 {name=RX[8:0] model=res_high_po spiceprefix=X W=0.69 L=46.2 mult=1}
+C {lab_pin.sym} 900 270 0 1 {name=l11a lab=vref,rx[1:8]}
+C {lab_pin.sym} 900 330 0 1 {name=l11b lab=rx[1:8],rtop}
+C {lab_pin.sym} 880 300 0 0 {name=l11c lab=VSS}
+C {lab_pin.sym} 900 420 0 1 {name=l11d lab=rtop}
+N 900 420 900 470 {}
+T {9 units each: vref sits about 0.41 V
+of PTAT above rtop, as vref1 does
+above emit1, so MP1 and MP2 see
+the same drain voltage} 940 180 0 0 0.2 0.2 {}
 N 900 60 920 60 {}
 C {lab_pin.sym} 920 60 0 1 {name=l12 lab=VDD}
-C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RP model=res_high_po spiceprefix=X W=1.41 L=93 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 500 0 0 {name=RP model=res_high_po spiceprefix=X W=0.69 L=46.2 mult=1}
 N 880 500 860 500 {}
 C {lab_pin.sym} 860 500 0 0 {name=l13 lab=VSS}
-T {21.8 kohm: 2.5 uA at 27 C} 920 560 0 0 0.2 0.2 {}
+T {21.8 kohm unit: 2.5 uA at 27 C} 920 560 0 0 0.2 0.2 {}
 N 900 530 900 680 {}
 N 900 680 900 820 {}
 C {lab_pin.sym} 900 680 0 1 {name=l14 lab=emit8}
@@ -112,7 +131,7 @@ N 1140 60 1160 60 {}
 C {lab_pin.sym} 1160 60 0 1 {name=l16 lab=VDD}
 T {16 units: 10 uA IPTAT} 1160 220 0 0 0.2 0.2 {}
 T {amplifier} 1360 -160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 60 0 0 {name=MP5 model=pfet_01v8 spiceprefix=X W=16 L=2 nf=2 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 60 0 0 {name=MP5 model=pfet_01v8_lvt spiceprefix=X W=4 L=8 nf=1 mult=1}
 N 1420 0 1420 30 {}
 N 1380 60 1380 130 {}
 N 1420 90 1420 130 {}
@@ -123,7 +142,7 @@ N 1420 200 1420 270 {}
 C {lab_pin.sym} 1420 200 0 0 {name=l17 lab=amp_diode}
 N 1420 60 1440 60 {}
 C {lab_pin.sym} 1440 60 0 1 {name=l18 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 60 0 0 {name=MP6 model=pfet_01v8 spiceprefix=X W=16 L=2 nf=2 mult=1}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 60 0 0 {name=MP6 model=pfet_01v8_lvt spiceprefix=X W=4 L=8 nf=1 mult=1}
 N 1620 0 1620 30 {}
 N 1580 60 1580 130 {}
 N 1620 90 1620 200 {}
@@ -132,39 +151,48 @@ N 1620 200 1760 200 {}
 N 1620 60 1640 60 {}
 C {lab_pin.sym} 1640 60 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 1760 200 0 1 {name=l20 lab=cgate}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 260 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=18 L=18 MF=1}
+C {sky130_fd_pr/res_high_po.sym} 1760 260 0 0 {name=RZ model=res_high_po spiceprefix=X W=0.69 L=200 mult=1}
 N 1760 200 1760 230 {}
-N 1760 290 1760 1000 {}
-T {dominant pole of the core loop} 1780 320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MN1 model=nfet_01v8 spiceprefix=X W=16 L=4 nf=2 mult=1}
+C {lab_pin.sym} 1740 260 0 0 {name=l20a lab=VSS}
+N 1760 290 1760 330 {}
+C {lab_pin.sym} 1760 330 0 1 {name=l20b lab=czero}
+N 1760 330 1760 370 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1760 400 0 0 {name=C1 model=cap_mim_m3_1 spiceprefix=X W=20 L=20 MF=1}
+N 1760 430 1760 1000 {}
+T {dominant pole; RZ adds a zero near
+the crossover (60 deg at slow)} 1780 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 300 0 0 {name=MN1 model=nfet_01v8 spiceprefix=X W=32 L=4 nf=4 mult=1}
 C {lab_pin.sym} 1380 300 0 0 {name=l21 lab=emit1}
 N 1420 330 1420 400 {}
 N 1420 400 1520 400 {}
 N 1420 300 1440 300 {}
 C {lab_pin.sym} 1440 300 0 1 {name=l22 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MN2 model=nfet_01v8 spiceprefix=X W=16 L=4 nf=2 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MN2 model=nfet_01v8 spiceprefix=X W=32 L=4 nf=4 mult=1}
 C {lab_pin.sym} 1580 300 0 0 {name=l23 lab=rtop}
 N 1620 330 1620 400 {}
 N 1520 400 1620 400 {}
 N 1620 300 1640 300 {}
 C {lab_pin.sym} 1640 300 0 1 {name=l24 lab=VSS}
-T {large pair: low offset} 1360 360 0 0 0.2 0.2 {}
+T {large pair in weak inversion: its offset
+moves the trip about 13 times over} 1300 360 0 0 0.2 0.2 {}
+T {low-Vt load: works from 1.3 V cold;
+long, so its offset counts little} 1300 -80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1520 400 0 1 {name=l25 lab=amp_tail}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 460 0 0 {name=MN4 model=nfet_01v8 spiceprefix=X W=1 L=4 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 460 0 0 {name=MN4[3:0] model=nfet_01v8 spiceprefix=X W=1 L=8 nf=1 mult=1}
 N 1520 400 1520 430 {}
 C {lab_pin.sym} 1480 460 0 0 {name=l26 lab=NB}
 N 1520 490 1520 1000 {}
 N 1520 460 1540 460 {}
 C {lab_pin.sym} 1540 460 0 1 {name=l27 lab=VSS}
-T {tail 1/16 of NB} 1540 500 0 0 0.2 0.2 {}
+T {4 units of 1/32 NB: 1.25 uA} 1540 500 0 0 0.2 0.2 {}
 T {start-up} 2060 -160 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 60 0 0 {name=MP7 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 60 0 0 {name=MP7 model=pfet_01v8 spiceprefix=X W=4 L=2 nf=2 mult=1}
 N 2120 0 2120 30 {}
 C {lab_pin.sym} 2080 60 0 0 {name=l28 lab=pgate}
 N 2120 90 2120 200 {}
 N 2120 60 2140 60 {}
 C {lab_pin.sym} 2140 60 0 1 {name=l29 lab=VDD}
-T {1 unit} 2140 100 0 0 0.2 0.2 {}
+T {2 units} 2140 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2300 60 0 0 {name=MP8 model=pfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
 N 2320 0 2320 30 {}
 C {lab_pin.sym} 2280 60 0 0 {name=l30 lab=ENA}
@@ -175,14 +203,14 @@ N 2120 200 2220 200 {}
 N 2220 200 2320 200 {}
 N 2320 200 2480 200 {}
 C {lab_pin.sym} 2220 200 0 0 {name=l32 lab=kick}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MN5 model=nfet_01v8 spiceprefix=X W=1 L=20 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MN5 model=nfet_01v8 spiceprefix=X W=1 L=8 nf=1 mult=1}
 N 2120 200 2120 270 {}
 C {lab_pin.sym} 2080 300 0 0 {name=l33 lab=NB}
 N 2120 330 2120 1000 {}
 N 2120 300 2140 300 {}
 C {lab_pin.sym} 2140 300 0 1 {name=l34 lab=VSS}
-T {L=20: about 0.15 uA,
-under 1 unit cold} 2140 340 0 0 0.2 0.2 {}
+T {0.31 uA: the kick ends near
+a fifth of the cold current} 2140 340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2500 60 0 0 {name=MP9 model=pfet_01v8 spiceprefix=X W=0.42 L=1 nf=1 mult=1}
 N 2520 0 2520 30 {}
 N 2480 60 2480 200 {}
@@ -240,36 +268,86 @@ N 3620 330 3620 1000 {}
 N 3620 300 3640 300 {}
 C {lab_pin.sym} 3640 300 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 3800 180 0 1 {name=l52 lab=alive}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 300 0 0 {name=C4 model=cap_mim_m3_1 spiceprefix=X W=11 L=11 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3800 300 0 0 {name=C4 model=cap_mim_m3_1 spiceprefix=X W=3 L=3 MF=1}
 N 3800 180 3800 270 {}
 N 3800 330 3800 1000 {}
-T {keeps supply good off until
-the tap sink has settled} 3820 360 0 0 0.2 0.2 {}
+T {short filter: the comparator
+answers before supply good} 3820 360 0 0 0.2 0.2 {}
+T {balance detector} 2200 460 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 560 0 0 {name=MP34 model=pfet_01v8_lvt spiceprefix=X W=8 L=8 nf=2 mult=1}
+N 2320 530 2320 500 {}
+C {lab_pin.sym} 2320 500 0 1 {name=l184a lab=VDD}
+C {lab_pin.sym} 2280 560 0 0 {name=l184b lab=amp_diode}
+N 2320 590 2320 650 {}
+N 2320 650 2320 700 {}
+C {lab_pin.sym} 2320 650 0 0 {name=l184c lab=unbal}
+N 2320 560 2340 560 {}
+C {lab_pin.sym} 2340 560 0 1 {name=l184d lab=VDD}
+T {2 copies of MP5} 2340 600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 730 0 0 {name=MN45[4:0] model=nfet_01v8 spiceprefix=X W=1 L=8 nf=1 mult=1}
+C {lab_pin.sym} 2280 730 0 0 {name=l184e lab=NB}
+N 2320 760 2320 1000 {}
+N 2320 730 2340 730 {}
+C {lab_pin.sym} 2340 730 0 1 {name=l184f lab=VSS}
+T {5 tail units: unbal is high while MN1
+carries over 5/8 of the tail, that is
+while the loop is not yet regulating} 2200 800 0 0 0.2 0.2 {}
+N 2320 650 2520 650 {}
+N 2520 650 2520 700 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 730 0 0 {name=MN46 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 2480 730 0 0 {name=l184g lab=ena_b}
+N 2520 760 2520 1000 {}
+N 2520 730 2540 730 {}
+C {lab_pin.sym} 2540 730 0 1 {name=l184h lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 600 0 0 {name=MN48 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
+N 2820 570 2820 540 {}
+C {lab_pin.sym} 2820 540 0 0 {name=l184i lab=vref}
+C {lab_pin.sym} 2780 600 0 0 {name=l184j lab=ena_b}
+N 2820 630 2820 1000 {}
+N 2820 600 2840 600 {}
+C {lab_pin.sym} 2840 600 0 1 {name=l184k lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 600 0 0 {name=MN51 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
+N 3020 570 3020 540 {}
+C {lab_pin.sym} 3020 540 0 0 {name=l184l lab=vref1}
+C {lab_pin.sym} 2980 600 0 0 {name=l184m lab=ena_b}
+N 3020 630 3020 1000 {}
+N 3020 600 3040 600 {}
+C {lab_pin.sym} 3040 600 0 1 {name=l184n lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3700 600 0 0 {name=MN47 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
+N 3720 570 3720 540 {}
+C {lab_pin.sym} 3720 540 0 0 {name=l184o lab=alive}
+C {lab_pin.sym} 3680 600 0 0 {name=l184p lab=unbal}
+N 3720 630 3720 1000 {}
+N 3720 600 3740 600 {}
+C {lab_pin.sym} 3740 600 0 1 {name=l184q lab=VSS}
+T {holds alive low while unbalanced} 3740 650 0 0 0.2 0.2 {}
 T {supply divider} 100 1240 0 0 0.4 0.4 {}
 C {lab_pin.sym} 100 1400 0 0 {name=l53 lab=VDD}
+C {lab_pin.sym} 100 3000 0 0 {name=l54 lab=VSS}
 N 100 1400 200 1400 {}
 N 200 1400 400 1400 {}
-N 400 1400 780 1400 {}
-N 780 1400 1120 1400 {}
-N 1120 1400 1320 1400 {}
-N 1320 1400 1720 1400 {}
-N 1720 1400 1920 1400 {}
-N 1920 1400 2220 1400 {}
-N 2220 1400 2420 1400 {}
-N 2420 1400 2820 1400 {}
-C {lab_pin.sym} 100 3000 0 0 {name=l54 lab=VSS}
+N 400 1400 720 1400 {}
+N 720 1400 920 1400 {}
+N 920 1400 1320 1400 {}
+N 1320 1400 1520 1400 {}
+N 1520 1400 1920 1400 {}
+N 1920 1400 2080 1400 {}
+N 2080 1400 2320 1400 {}
+N 2320 1400 2620 1400 {}
+N 2620 1400 2820 1400 {}
+N 2820 1400 3220 1400 {}
 N 100 3000 160 3000 {}
 N 160 3000 300 3000 {}
-N 300 3000 580 3000 {}
-N 580 3000 780 3000 {}
-N 780 3000 1220 3000 {}
-N 1220 3000 1500 3000 {}
-N 1500 3000 1720 3000 {}
+N 300 3000 920 3000 {}
+N 920 3000 1020 3000 {}
+N 1020 3000 1520 3000 {}
+N 1520 3000 1720 3000 {}
 N 1720 3000 1920 3000 {}
 N 1920 3000 2320 3000 {}
-N 2320 3000 2820 3000 {}
-N 2820 3000 3020 3000 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1460 0 0 {name=RA1 model=res_high_po spiceprefix=X W=0.35 L=37.8 mult=1}
+N 2320 3000 2720 3000 {}
+N 2720 3000 3220 3000 {}
+N 3220 3000 3420 3000 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1460 0 0 {name=RA1 model=res_high_po spiceprefix=X W=0.35 L=66 mult=1}
 N 200 1400 200 1430 {}
 N 200 1490 200 1510 {}
 N 200 1510 200 1530 {}
@@ -281,16 +359,16 @@ N 400 1490 400 1510 {}
 N 200 1510 400 1510 {}
 N 400 1460 420 1460 {}
 C {lab_pin.sym} 420 1460 0 1 {name=l57 lab=VDD}
-T {shorts RA1 once the supply is good} 420 1520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 1560 0 0 {name=RA2 model=res_high_po spiceprefix=X W=0.35 L=115 mult=1}
+T {shorts RA1 once the supply is good:
+about 70 mV of hysteresis} 420 1520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 200 1560 0 0 {name=RA2 model=res_high_po spiceprefix=X W=0.35 L=138.6 mult=1}
 N 200 1590 200 1610 {}
 N 200 1610 200 1630 {}
 C {lab_pin.sym} 200 1610 0 0 {name=l58 lab=div1}
-C {sky130_fd_pr/res_high_po.sym} 200 1660 0 0 {name=RA3 model=res_high_po spiceprefix=X W=0.35 L=115 mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 1660 0 0 {name=RA3 model=res_high_po spiceprefix=X W=0.35 L=138.6 mult=1}
 N 200 1690 200 1710 {}
 N 200 1710 200 1730 {}
 C {lab_pin.sym} 200 1710 0 0 {name=l59 lab=tap}
-N 200 1710 580 1710 {}
 C {sky130_fd_pr/res_high_po.sym} 200 1760 0 0 {name=RB1 model=res_high_po spiceprefix=X W=0.35 L=115 mult=1}
 N 200 1790 200 1810 {}
 N 200 1810 200 1830 {}
@@ -358,182 +436,206 @@ N 160 2360 160 2460 {}
 N 160 2460 160 2560 {}
 N 160 2560 160 2660 {}
 N 160 2660 160 3000 {}
-T {W=0.35 segments,
-about 105 kohm each} 240 2220 0 0 0.2 0.2 {}
+T {W=0.35 segments, about 105 kohm each:
+the trip is vref times (RA + RB) / RB,
+1.55 V at every corner} 240 2220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 2760 0 0 {name=MN9 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
 C {lab_pin.sym} 260 2760 0 0 {name=l70 lab=ENA}
 N 300 2790 300 3000 {}
 N 300 2760 320 2760 {}
 C {lab_pin.sym} 320 2760 0 1 {name=l71 lab=VSS}
 T {opens the divider when off} 320 2800 0 0 0.2 0.2 {}
-T {tap PTAT sink} 520 1240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 760 1460 0 0 {name=MP13 model=pfet_01v8 spiceprefix=X W=2 L=2 nf=1 mult=1}
-N 780 1400 780 1430 {}
-C {lab_pin.sym} 740 1460 0 0 {name=l72 lab=pgate}
-N 780 1490 780 1700 {}
-N 780 1700 780 1840 {}
-N 780 1840 780 1870 {}
-C {lab_pin.sym} 780 1700 0 1 {name=l73 lab=sink_gate}
-N 780 1460 800 1460 {}
-C {lab_pin.sym} 800 1460 0 1 {name=l74 lab=VDD}
-T {1 unit} 800 1500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 1900 0 0 {name=MN11 model=nfet_01v8 spiceprefix=X W=8 L=4 nf=4 mult=1}
-N 580 1710 580 1870 {}
-N 580 1930 580 3000 {}
-N 580 1900 600 1900 {}
-C {lab_pin.sym} 600 1900 0 1 {name=l75 lab=VSS}
-T {4 units: 2.5 uA PTAT
-out of the tap} 480 1960 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 760 1900 0 0 {name=MN10 model=nfet_01v8 spiceprefix=X W=2 L=4 nf=1 mult=1}
-N 780 1930 780 3000 {}
-N 780 1900 800 1900 {}
-C {lab_pin.sym} 800 1900 0 1 {name=l76 lab=VSS}
-N 540 1900 540 1840 {}
-N 740 1900 740 1840 {}
-N 540 1840 740 1840 {}
-N 740 1840 780 1840 {}
-T {supply comparator} 1040 1240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 1460 0 0 {name=MP14 model=pfet_01v8 spiceprefix=X W=8 L=2 nf=2 mult=1}
-N 1120 1400 1120 1430 {}
-N 1080 1460 1080 1530 {}
-N 1120 1490 1120 1530 {}
-N 1080 1530 1120 1530 {}
-N 1120 1530 1280 1530 {}
-N 1120 1530 1120 1600 {}
-N 1120 1600 1120 1670 {}
-C {lab_pin.sym} 1120 1600 0 0 {name=l77 lab=comp_diode}
-N 1120 1460 1140 1460 {}
-C {lab_pin.sym} 1140 1460 0 1 {name=l78 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1460 0 0 {name=MP15 model=pfet_01v8 spiceprefix=X W=8 L=2 nf=2 mult=1}
-N 1320 1400 1320 1430 {}
-N 1280 1460 1280 1530 {}
-N 1320 1490 1320 1600 {}
-N 1320 1600 1320 1670 {}
-N 1320 1600 1400 1600 {}
-N 1400 1600 1500 1600 {}
-C {lab_pin.sym} 1400 1600 0 1 {name=l79 lab=comp_out}
-N 1320 1460 1340 1460 {}
-C {lab_pin.sym} 1340 1460 0 1 {name=l80 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 1700 0 0 {name=MN12 model=nfet_01v8 spiceprefix=X W=8 L=2 nf=2 mult=1}
-C {lab_pin.sym} 1080 1700 0 0 {name=l81 lab=tap}
-N 1120 1730 1120 1800 {}
-N 1120 1800 1220 1800 {}
-N 1120 1700 1140 1700 {}
-C {lab_pin.sym} 1140 1700 0 1 {name=l82 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1700 0 0 {name=MN13 model=nfet_01v8 spiceprefix=X W=8 L=2 nf=2 mult=1}
-C {lab_pin.sym} 1280 1700 0 0 {name=l83 lab=emit1}
+T {supply comparator} 640 1240 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1460 0 0 {name=MP14 model=pfet_01v8_lvt spiceprefix=X W=4 L=8 nf=1 mult=1}
+N 720 1400 720 1430 {}
+N 680 1460 680 1530 {}
+N 720 1490 720 1530 {}
+N 680 1530 720 1530 {}
+N 720 1530 880 1530 {}
+N 720 1530 720 1600 {}
+N 720 1600 720 1670 {}
+C {lab_pin.sym} 720 1600 0 0 {name=l77 lab=comp_diode}
+N 720 1460 740 1460 {}
+C {lab_pin.sym} 740 1460 0 1 {name=l78 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1460 0 0 {name=MP15 model=pfet_01v8_lvt spiceprefix=X W=4 L=8 nf=1 mult=1}
+N 920 1400 920 1430 {}
+N 880 1460 880 1530 {}
+N 920 1490 920 1600 {}
+N 920 1600 920 1670 {}
+C {lab_pin.sym} 920 1600 0 1 {name=l79 lab=comp_out}
+N 920 1460 940 1460 {}
+C {lab_pin.sym} 940 1460 0 1 {name=l80 lab=VDD}
+T {low-Vt, long: the inputs sit near 1.2 V} 640 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1700 0 0 {name=MN12 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1 mult=1}
+C {lab_pin.sym} 680 1700 0 0 {name=l81 lab=tap}
+N 720 1730 720 1800 {}
+N 720 1800 1020 1800 {}
+N 720 1700 740 1700 {}
+C {lab_pin.sym} 740 1700 0 1 {name=l82 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1700 0 0 {name=MN13 model=nfet_01v8 spiceprefix=X W=4 L=2 nf=1 mult=1}
+C {lab_pin.sym} 1280 1700 0 0 {name=l83 lab=vref}
 N 1320 1730 1320 1800 {}
-N 1220 1800 1320 1800 {}
+N 1020 1800 1320 1800 {}
 N 1320 1700 1340 1700 {}
 C {lab_pin.sym} 1340 1700 0 1 {name=l84 lab=VSS}
-T {compares the tap with Vbe} 1060 1760 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 1800 0 1 {name=l85 lab=comp_tail}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 1860 0 0 {name=MN14 model=nfet_01v8 spiceprefix=X W=1 L=4 nf=1 mult=1}
-N 1220 1800 1220 1830 {}
-C {lab_pin.sym} 1180 1860 0 0 {name=l86 lab=NB}
-N 1220 1890 1220 3000 {}
-N 1220 1860 1240 1860 {}
-C {lab_pin.sym} 1240 1860 0 1 {name=l87 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 1700 0 0 {name=MN44 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
-N 1500 1600 1500 1670 {}
-C {lab_pin.sym} 1460 1700 0 0 {name=l88 lab=ena_b}
-N 1500 1730 1500 3000 {}
-N 1500 1700 1520 1700 {}
-C {lab_pin.sym} 1520 1700 0 1 {name=l89 lab=VSS}
-T {low when off} 1520 1740 0 0 0.2 0.2 {}
-N 1500 1600 1600 1600 {}
-N 1600 1600 1600 1540 {}
-N 1600 1540 1680 1540 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 1460 0 0 {name=MP16 model=pfet_01v8 spiceprefix=X W=2 L=0.5 nf=1 mult=1}
-N 1720 1400 1720 1430 {}
-N 1680 1460 1680 1540 {}
-N 1720 1490 1720 1540 {}
-N 1720 1460 1740 1460 {}
-C {lab_pin.sym} 1740 1460 0 1 {name=l90 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1620 0 0 {name=MN15 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
-N 1680 1540 1680 1620 {}
-N 1720 1540 1720 1590 {}
-N 1720 1650 1720 3000 {}
-N 1720 1620 1740 1620 {}
-C {lab_pin.sym} 1740 1620 0 1 {name=l91 lab=VSS}
-N 1720 1540 1800 1540 {}
-N 1800 1540 1880 1540 {}
-C {lab_pin.sym} 1800 1540 0 1 {name=l92 lab=comp_b}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1460 0 0 {name=MP17 model=pfet_01v8 spiceprefix=X W=2 L=0.5 nf=1 mult=1}
+T {compares the divided supply with vref;
+small, so vref keeps its pole high} 1060 1660 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1020 1800 0 1 {name=l85 lab=comp_tail}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1860 0 0 {name=MN14 model=nfet_01v8 spiceprefix=X W=1 L=4 nf=1 mult=1}
+N 1020 1800 1020 1830 {}
+C {lab_pin.sym} 980 1860 0 0 {name=l86 lab=NB}
+N 1020 1890 1020 3000 {}
+N 1020 1860 1040 1860 {}
+C {lab_pin.sym} 1040 1860 0 1 {name=l87 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 1460 0 0 {name=MP35 model=pfet_01v8_lvt spiceprefix=X W=4 L=8 nf=1 mult=1}
+N 1320 1400 1320 1430 {}
+N 1280 1460 1280 1530 {}
+N 1320 1490 1320 1530 {}
+N 1280 1530 1320 1530 {}
+N 1320 1530 1480 1530 {}
+N 1320 1530 1320 1600 {}
+N 1320 1600 1320 1670 {}
+C {lab_pin.sym} 1320 1600 0 1 {name=l87a lab=comp_ref}
+N 1320 1460 1340 1460 {}
+C {lab_pin.sym} 1340 1460 0 1 {name=l87b lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1460 0 0 {name=MP36 model=pfet_01v8_lvt spiceprefix=X W=4 L=8 nf=1 mult=1}
+N 1520 1400 1520 1430 {}
+N 1480 1460 1480 1530 {}
+N 1520 1490 1520 1600 {}
+N 1520 1600 1520 1640 {}
+N 1520 1640 1520 1670 {}
+C {lab_pin.sym} 1520 1600 0 1 {name=l87c lab=comp_fold}
+N 1520 1460 1540 1460 {}
+C {lab_pin.sym} 1540 1460 0 1 {name=l87d lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 1700 0 0 {name=MN49 model=nfet_01v8 spiceprefix=X W=2 L=4 nf=1 mult=1}
+N 1480 1640 1520 1640 {}
+N 1480 1640 1480 1700 {}
+N 1480 1700 1480 1760 {}
+N 1520 1730 1520 3000 {}
+N 1520 1700 1540 1700 {}
+C {lab_pin.sym} 1540 1700 0 1 {name=l87e lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1700 0 0 {name=MN50 model=nfet_01v8 spiceprefix=X W=2 L=4 nf=1 mult=1}
+N 880 1700 880 1760 {}
+N 880 1760 1480 1760 {}
+N 920 1730 920 3000 {}
+N 920 1700 940 1700 {}
+C {lab_pin.sym} 940 1700 0 1 {name=l87f lab=VSS}
+T {folded to the ground side so comp_out
+swings rail to rail} 1300 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1700 0 0 {name=MN44 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
+N 1720 1670 1720 1630 {}
+C {lab_pin.sym} 1720 1630 0 0 {name=l88 lab=comp_out}
+C {lab_pin.sym} 1680 1700 0 0 {name=l88a lab=ena_b}
+N 1720 1730 1720 3000 {}
+N 1720 1700 1740 1700 {}
+C {lab_pin.sym} 1740 1700 0 1 {name=l89 lab=VSS}
+T {low when off} 1740 1740 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 1460 0 0 {name=MP16 model=pfet_01v8 spiceprefix=X W=2 L=0.5 nf=1 mult=1}
 N 1920 1400 1920 1430 {}
-N 1880 1460 1880 1540 {}
+C {lab_pin.sym} 1880 1460 0 0 {name=l89a lab=comp_out}
 N 1920 1490 1920 1540 {}
-N 1920 1460 1940 1460 {}
-C {lab_pin.sym} 1940 1460 0 1 {name=l93 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 1620 0 0 {name=MN16 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
-N 1880 1540 1880 1620 {}
 N 1920 1540 1920 1590 {}
-N 1920 1650 1920 3000 {}
+N 1920 1460 1940 1460 {}
+C {lab_pin.sym} 1940 1460 0 1 {name=l90 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2060 1460 0 0 {name=MP38 model=pfet_01v8 spiceprefix=X W=2 L=0.5 nf=1 mult=1}
+N 2080 1400 2080 1430 {}
+C {lab_pin.sym} 2040 1460 0 0 {name=l90a lab=kick}
+N 2080 1490 2080 1540 {}
+N 2080 1460 2100 1460 {}
+C {lab_pin.sym} 2100 1460 0 1 {name=l90b lab=VDD}
+N 1920 1540 2080 1540 {}
+N 2080 1540 2200 1540 {}
+N 2200 1540 2280 1540 {}
+C {lab_pin.sym} 2200 1540 0 1 {name=l92 lab=comp_b}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1620 0 0 {name=MN15 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 1880 1620 0 0 {name=l90c lab=comp_out}
+N 1920 1650 1920 1680 {}
+N 1920 1680 1920 1710 {}
+C {lab_pin.sym} 1920 1680 0 1 {name=l90d lab=comp_nand}
 N 1920 1620 1940 1620 {}
-C {lab_pin.sym} 1940 1620 0 1 {name=l94 lab=VSS}
-N 1920 1540 2000 1540 {}
-C {lab_pin.sym} 2000 1540 0 1 {name=l95 lab=comp}
-T {logic at L=0.5: low leakage hot} 1660 1700 0 0 0.2 0.2 {}
-T {supply good} 2160 1240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 1460 0 0 {name=MP18 model=pfet_01v8 spiceprefix=X W=2 L=0.5 nf=1 mult=1}
-N 2220 1400 2220 1430 {}
-C {lab_pin.sym} 2180 1460 0 0 {name=l96 lab=comp}
-N 2220 1490 2220 1540 {}
-N 2220 1460 2240 1460 {}
-C {lab_pin.sym} 2240 1460 0 1 {name=l97 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 1460 0 0 {name=MP19 model=pfet_01v8 spiceprefix=X W=2 L=0.5 nf=1 mult=1}
-N 2420 1400 2420 1430 {}
-C {lab_pin.sym} 2380 1460 0 0 {name=l98 lab=alive}
-N 2420 1490 2420 1540 {}
-N 2420 1460 2440 1460 {}
-C {lab_pin.sym} 2440 1460 0 1 {name=l99 lab=VDD}
-N 2220 1540 2320 1540 {}
-N 2320 1540 2420 1540 {}
-N 2420 1540 2520 1540 {}
-C {lab_pin.sym} 2520 1540 0 1 {name=l100 lab=ok_b}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1640 0 0 {name=MN17 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
-N 2320 1540 2320 1610 {}
-C {lab_pin.sym} 2280 1640 0 0 {name=l101 lab=comp}
-N 2320 1670 2320 1710 {}
-N 2320 1710 2320 1750 {}
-C {lab_pin.sym} 2320 1710 0 1 {name=l102 lab=ok_mid}
-N 2320 1640 2340 1640 {}
-C {lab_pin.sym} 2340 1640 0 1 {name=l103 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1780 0 0 {name=MN18 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
-C {lab_pin.sym} 2280 1780 0 0 {name=l104 lab=alive}
-N 2320 1810 2320 3000 {}
-N 2320 1780 2340 1780 {}
-C {lab_pin.sym} 2340 1780 0 1 {name=l105 lab=VSS}
-T {run} 2760 1240 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1460 0 0 {name=MP20 model=pfet_01v8 spiceprefix=X W=4 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 1940 1620 0 1 {name=l91 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 1740 0 0 {name=MN55 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 1880 1740 0 0 {name=l91a lab=kick}
+N 1920 1770 1920 3000 {}
+N 1920 1740 1940 1740 {}
+C {lab_pin.sym} 1940 1740 0 1 {name=l91b lab=VSS}
+T {no supply good while the start-up
+kick is on (kick low)} 1860 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1460 0 0 {name=MP17 model=pfet_01v8 spiceprefix=X W=2 L=0.5 nf=1 mult=1}
+N 2320 1400 2320 1430 {}
+N 2280 1460 2280 1540 {}
+N 2320 1490 2320 1540 {}
+N 2320 1460 2340 1460 {}
+C {lab_pin.sym} 2340 1460 0 1 {name=l93 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1620 0 0 {name=MN16 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
+N 2280 1540 2280 1620 {}
+N 2320 1540 2320 1590 {}
+N 2320 1650 2320 3000 {}
+N 2320 1620 2340 1620 {}
+C {lab_pin.sym} 2340 1620 0 1 {name=l94 lab=VSS}
+N 2320 1540 2400 1540 {}
+C {lab_pin.sym} 2400 1540 0 1 {name=l95 lab=comp}
+T {logic at L=0.5: low leakage hot} 2260 1700 0 0 0.2 0.2 {}
+T {supply good} 2560 1240 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 1460 0 0 {name=MP18 model=pfet_01v8 spiceprefix=X W=2 L=0.5 nf=1 mult=1}
+N 2620 1400 2620 1430 {}
+C {lab_pin.sym} 2580 1460 0 0 {name=l96 lab=comp}
+N 2620 1490 2620 1540 {}
+N 2620 1460 2640 1460 {}
+C {lab_pin.sym} 2640 1460 0 1 {name=l97 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 1460 0 0 {name=MP19 model=pfet_01v8 spiceprefix=X W=2 L=0.5 nf=1 mult=1}
 N 2820 1400 2820 1430 {}
-C {lab_pin.sym} 2780 1460 0 0 {name=l106 lab=en_b}
-N 2820 1490 2820 1510 {}
-N 2820 1510 2820 1530 {}
-C {lab_pin.sym} 2820 1510 0 1 {name=l107 lab=run_mid}
+C {lab_pin.sym} 2780 1460 0 0 {name=l98 lab=alive}
+N 2820 1490 2820 1540 {}
 N 2820 1460 2840 1460 {}
-C {lab_pin.sym} 2840 1460 0 1 {name=l108 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 1560 0 0 {name=MP21 model=pfet_01v8 spiceprefix=X W=4 L=0.5 nf=1 mult=1}
-C {lab_pin.sym} 2780 1560 0 0 {name=l109 lab=ok_b}
-N 2820 1590 2820 1640 {}
-N 2820 1560 2840 1560 {}
-C {lab_pin.sym} 2840 1560 0 1 {name=l110 lab=VDD}
-T {series pair twice as wide} 2860 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1700 0 0 {name=MN19 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
-N 2820 1640 2820 1670 {}
-C {lab_pin.sym} 2780 1700 0 0 {name=l111 lab=en_b}
-N 2820 1730 2820 3000 {}
-N 2820 1700 2840 1700 {}
-C {lab_pin.sym} 2840 1700 0 1 {name=l112 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3000 1700 0 0 {name=MN20 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
-N 2820 1640 3020 1640 {}
-N 3020 1640 3020 1670 {}
-C {lab_pin.sym} 2980 1700 0 0 {name=l113 lab=ok_b}
-N 3020 1730 3020 3000 {}
-N 3020 1700 3040 1700 {}
-C {lab_pin.sym} 3040 1700 0 1 {name=l114 lab=VSS}
-N 3020 1640 3120 1640 {}
-C {lab_pin.sym} 3120 1640 0 1 {name=l115 lab=run}
+C {lab_pin.sym} 2840 1460 0 1 {name=l99 lab=VDD}
+N 2620 1540 2720 1540 {}
+N 2720 1540 2820 1540 {}
+N 2820 1540 2920 1540 {}
+C {lab_pin.sym} 2920 1540 0 1 {name=l100 lab=ok_b}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1640 0 0 {name=MN17 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
+N 2720 1540 2720 1610 {}
+C {lab_pin.sym} 2680 1640 0 0 {name=l101 lab=comp}
+N 2720 1670 2720 1710 {}
+N 2720 1710 2720 1750 {}
+C {lab_pin.sym} 2720 1710 0 1 {name=l102 lab=ok_mid}
+N 2720 1640 2740 1640 {}
+C {lab_pin.sym} 2740 1640 0 1 {name=l103 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 1780 0 0 {name=MN18 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 2680 1780 0 0 {name=l104 lab=alive}
+N 2720 1810 2720 3000 {}
+N 2720 1780 2740 1780 {}
+C {lab_pin.sym} 2740 1780 0 1 {name=l105 lab=VSS}
+T {run} 3160 1240 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1460 0 0 {name=MP20 model=pfet_01v8 spiceprefix=X W=4 L=0.5 nf=1 mult=1}
+N 3220 1400 3220 1430 {}
+C {lab_pin.sym} 3180 1460 0 0 {name=l106 lab=en_b}
+N 3220 1490 3220 1510 {}
+N 3220 1510 3220 1530 {}
+C {lab_pin.sym} 3220 1510 0 1 {name=l107 lab=run_mid}
+N 3220 1460 3240 1460 {}
+C {lab_pin.sym} 3240 1460 0 1 {name=l108 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 1560 0 0 {name=MP21 model=pfet_01v8 spiceprefix=X W=4 L=0.5 nf=1 mult=1}
+C {lab_pin.sym} 3180 1560 0 0 {name=l109 lab=ok_b}
+N 3220 1590 3220 1640 {}
+N 3220 1560 3240 1560 {}
+C {lab_pin.sym} 3240 1560 0 1 {name=l110 lab=VDD}
+T {series pair twice as wide} 3260 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3200 1700 0 0 {name=MN19 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
+N 3220 1640 3220 1670 {}
+C {lab_pin.sym} 3180 1700 0 0 {name=l111 lab=en_b}
+N 3220 1730 3220 3000 {}
+N 3220 1700 3240 1700 {}
+C {lab_pin.sym} 3240 1700 0 1 {name=l112 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3400 1700 0 0 {name=MN20 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
+N 3220 1640 3420 1640 {}
+N 3420 1640 3420 1670 {}
+C {lab_pin.sym} 3380 1700 0 0 {name=l113 lab=ok_b}
+N 3420 1730 3420 3000 {}
+N 3420 1700 3440 1700 {}
+C {lab_pin.sym} 3440 1700 0 1 {name=l114 lab=VSS}
+N 3420 1640 3520 1640 {}
+C {lab_pin.sym} 3520 1640 0 1 {name=l115 lab=run}
 T {hold and its timing sink} 100 3240 0 0 0.4 0.4 {}
 C {lab_pin.sym} 100 3400 0 0 {name=l116 lab=VDD}
 N 100 3400 220 3400 {}
@@ -947,8 +1049,8 @@ N 1000 5030 1000 5060 {}
 C {capa.sym} 1200 5000 0 0 {name=CW22 value=3f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1200 4970 0 0 {name=l222 lab=div_bottom}
 N 1200 5030 1200 5060 {}
-C {capa.sym} 1400 5000 0 0 {name=CW23 value=3f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1400 4970 0 0 {name=l223 lab=sink_gate}
+C {capa.sym} 1400 5000 0 0 {name=CW23 value=6f m=1 lvs_ignore=open}
+C {lab_pin.sym} 1400 4970 0 0 {name=l223 lab=vref}
 N 1400 5030 1400 5060 {}
 C {capa.sym} 1600 5000 0 0 {name=CW24 value=3f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1600 4970 0 0 {name=l224 lab=comp_diode}
@@ -1025,3 +1127,28 @@ N 3000 5330 3000 5360 {}
 C {capa.sym} 3200 5300 0 0 {name=CW48 value=8f m=1 lvs_ignore=open}
 C {lab_pin.sym} 3200 5270 0 0 {name=l248 lab=NB}
 N 3200 5330 3200 5360 {}
+C {lab_pin.sym} 100 5660 0 0 {name=l187 lab=VSS}
+N 100 5660 200 5660 {}
+N 200 5660 400 5660 {}
+N 400 5660 600 5660 {}
+N 600 5660 800 5660 {}
+N 800 5660 1000 5660 {}
+N 1000 5660 1200 5660 {}
+C {capa.sym} 200 5600 0 0 {name=CW49 value=6f m=1 lvs_ignore=open}
+C {lab_pin.sym} 200 5570 0 0 {name=l249 lab=vref1}
+N 200 5630 200 5660 {}
+C {capa.sym} 400 5600 0 0 {name=CW50 value=3f m=1 lvs_ignore=open}
+C {lab_pin.sym} 400 5570 0 0 {name=l250 lab=unbal}
+N 400 5630 400 5660 {}
+C {capa.sym} 600 5600 0 0 {name=CW51 value=3f m=1 lvs_ignore=open}
+C {lab_pin.sym} 600 5570 0 0 {name=l251 lab=czero}
+N 600 5630 600 5660 {}
+C {capa.sym} 800 5600 0 0 {name=CW52 value=3f m=1 lvs_ignore=open}
+C {lab_pin.sym} 800 5570 0 0 {name=l252 lab=comp_ref}
+N 800 5630 800 5660 {}
+C {capa.sym} 1000 5600 0 0 {name=CW53 value=3f m=1 lvs_ignore=open}
+C {lab_pin.sym} 1000 5570 0 0 {name=l253 lab=comp_fold}
+N 1000 5630 1000 5660 {}
+C {capa.sym} 1200 5600 0 0 {name=CW54 value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 1200 5570 0 0 {name=l254 lab=comp_nand}
+N 1200 5630 1200 5660 {}

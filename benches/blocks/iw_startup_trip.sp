@@ -4,10 +4,9 @@ iw_startup supply monitor: slow supply sweep up and down with EN high
 Vdd vdd 0 pwl(0 1.2 10u 1.2 210u 1.98 220u 1.98 420u 1.2)
 Ren vdd en 1k
 
-* NB from an ideal 10 uA into the iw_bias diode, on while ENA is high
-Bnb vdd nb i=10u*(0.5+0.5*tanh((v(ena)-v(vdd)/2)/0.05))
-Bnb_off nb 0 i=v(nb)/1k*(0.5-0.5*tanh((v(ena)-v(vdd)/2)/0.05))
-XMB nb nb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* iw_bias fed from IREF with its compliance at the supply, switched by ENA as in iw_core
+BIREF vdd iref I=10u*(1-exp(-max(v(vdd)-v(iref),0)/0.05))
+Xbias vdd 0 iref ena nb pb iw_bias
 
 * device under test
 Xdut vdd 0 en nb fire iptat ena iw_startup
