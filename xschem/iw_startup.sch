@@ -670,11 +670,12 @@ C {lab_pin.sym} 240 3460 0 1 {name=l119 lab=VDD}
 N 220 3540 300 3540 {}
 N 300 3540 400 3540 {}
 C {lab_pin.sym} 300 3540 0 1 {name=l120 lab=hold}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3480 2 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=34 L=34 MF=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 3480 2 0 {name=C2 model=cap_mim_m3_1 spiceprefix=X W=37 L=37 MF=1}
 N 400 3400 400 3450 {}
 N 400 3510 400 3540 {}
-T {to VDD: the hold ignores
-a supply still ramping} 420 3420 0 0 0.2 0.2 {}
+T {to VDD: the hold ignores a supply
+still ramping; 37 um for about 3.5 us,
+so FIRE waits for XTAL's ramp when cold} 420 3400 0 0 0.2 0.2 {}
 N 400 3540 640 3540 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 3620 0 0 {name=MN29 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
 C {lab_pin.sym} 180 3620 0 0 {name=l121 lab=run}
