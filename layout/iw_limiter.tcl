@@ -55,7 +55,7 @@ set p_switch [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5 l 0.15
 set p_small [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1]
 set r1_array [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 l 7.5 nx 4 guard 1]
 set rls_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 l 12 nx 1 guard 1]
-set cc_array [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 29.9 l 29.9 nx 2 ny 2]
+set cc_array [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 26 l 26 nx 2 ny 2]
 set cnt_array [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 24.9 l 24.9 nx 2 ny 2]
 set cpg_array [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 19.9 l 19.9 nx 2 ny 2]
 load iw_limiter
@@ -397,7 +397,7 @@ proc mim {cell name x_left size y_bottom x_pad drops} {
     }
 }
 mim $cpg_array XCPG 2.5 19.9 4.0 13.6 {20.0 40.0}
-mim $cc_array XCC 50.0 29.9 4.0 50.0 {70.0 105.0}
+mim $cc_array XCC 50.0 26 4.0 50.0 {70.0 100.0}
 mim $cnt_array XCNT 118.0 24.9 4.0 119.4 {125.0 165.0}
 rect metal2 94.85 58.65 119.55 58.95
 

@@ -163,10 +163,11 @@ N 1300 -200 1380 -200 {lab=G}
 C {lab_pin.sym} 1000 -200 0 0 {name=l31 sig_type=std_logic lab=G}
 C {iopin.sym} 1380 -200 0 0 {name=p_G lab=G}
 N 1040 -200 1040 -150 {lab=G}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -120 0 0 {name=CC[3:0] model=cap_mim_m3_1 spiceprefix=X W=29.9 L=29.9 MF=1}
-T {7.25 pF, its current returns through RLS,
-so tau_a = (R1 + RLS) Cc near 30 ns; four
-29.9 um units hold the value of one 60 um plate} 1000 -40 0 0 0.25 0.25 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 -120 0 0 {name=CC[3:0] model=cap_mim_m3_1 spiceprefix=X W=26 L=26 MF=1}
+T {5.5 pF in four 26 um units, its current returns
+through RLS, so tau_a = (R1 + RLS) Cc near 21 ns;
+sized on Re(Zpin) at slow, with the kick at cold,
+high resistors and low MIM still at the floor} 1000 -40 0 0 0.25 0.25 {}
 N 1040 -90 1040 -60 {lab=VSS}
 C {lab_pin.sym} 1040 -60 0 1 {name=l32 sig_type=std_logic lab=VSS}
 N 1200 -200 1200 -150 {lab=G}
