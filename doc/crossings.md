@@ -33,3 +33,24 @@ configuration from this run.
 
 The kick residual sits at the floor that the kick deck puts under a residual below 1 nV. The
 squarer's offset stayed under 0.4 mV at every crossing.
+
+## Second run: the start-up control and amplifier as they stand, Cc of 5.5 pF
+
+Run with `make crossings` after the start-up control was redesigned (trip against the bandgap
+node of its reference, qualified by the reference's balance), the amplifier's sink was rebuilt
+for DREF matching, and Cc went from 7.25 to 5.5 pF. The benches run the schematic of every
+block. Every row held, so nothing was mended and no case was added to the crossings
+configuration. The project's trip window is now 1.51 to 1.59 V.
+
+| Crossing | Re(Zpin) (ohm) | Kick residual (dB) | Rising trip (V) | Reference start-up (us), 1 us ramp, 100 us ramp, enable | Reference loop margin (deg) | Squarer hysteresis, wide and narrow (mV) |
+|---|---|---|---|---|---|---|
+| slow_cold | -594.4 | -139.1 | 1.551 | 0.48, 0, 0.80 | 62.1 | 31.8, 10.2 |
+| ss_hot | -671.5 | -139.2 | 1.549 | 0.87, 0, 1.24 | 79.9 | 43.8, 11.7 |
+| ff_cold | -577.6 | -87.1 | 1.558 | 0.43, 0, 0.59 | 63.1 | 35.3, 10.6 |
+| fast_hot_low_supply | -483.8 | -139.2 | 1.555 | 0.57, 0, 0.92 | 72.3 | 48.9, 12.5 |
+| ss_passives_low | -429.2 | -139.1 | 1.548 | 0.55, 0, 0.71 | 62.3 | 31.8, 10.2 |
+| ff_passives_high | -821.3 | -139.2 | 1.559 | 0.62, 0, 1.01 | 78.9 | 47.9, 11.9 |
+
+The reference's start-up is now timed by refstart on the whole core, through an ammeter at the
+pfet that sources IPTAT, up to the start of FIRE's edge. The squarer did not change between the
+runs.
