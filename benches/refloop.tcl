@@ -28,7 +28,8 @@ proc refloop::find_break {lines} {
             dict incr fanout $gate
             if {$drain eq $gate} { lappend diodes $drain }
         }
-        foreach diode $diodes {
+        # a master drawn as parallel units is still one diode
+        foreach diode [lsort -unique $diodes] {
             set count [dict get $fanout $diode]
             if {$count > $best_fanout} {
                 set best_fanout $count

@@ -113,6 +113,13 @@ test find-break-two {two nfets into the master: an error} -body {
     refloop::find_break [split ".subckt ref VDD VSS\n$diode\n$mirror\n$sink\n$second\n.ends" \n]
 } -returnCodes error -match glob -result {*found 2*}
 
+test find-break-units {a master drawn as four parallel units is one diode} -body {
+    set units "XMP3a pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2\nXMP3b pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2\nXMP3c pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2\nXMP3d pgate pgate VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=2"
+    set lines [split ".subckt ref VDD VSS\n$amp\n$other\n$units\n$mirror\n$sink\n.ends" \n]
+    lassign [refloop::find_break $lines] cell index gate
+    list $cell $gate [lindex [regexp -all -inline {\S+} [lindex $lines $index]] 0]
+} -result {ref cgate XMN3}
+
 test find-break-tie {two diodes of equal fan-out: an error} -body {
     set one "XMP1 emit pgate VDD VDD sky130_fd_pr__pfet_01v8 l=2 w=8"
     refloop::find_break [split ".subckt ref VDD VSS\n$diode\n$one\n$amp\n$sink\n.ends" \n]
