@@ -3,8 +3,8 @@
 # usage: tclsh benches/refstart.tcl   (a signoff command bench: SIGNOFF_NETLIST, _HEADER, _DIR)
 #
 # IPTAT runs between the start-up control and the limiter inside the core, where a deck cannot
-# measure it, so an ammeter is spliced in series with the pfet that sources IPTAT, in a copy of
-# the simulated netlist. The pfet is found by its connections (its drain on IPTAT), since an
+# measure it, so an ammeter is spliced in series with the pfets that source IPTAT, in a copy of
+# the simulated netlist. They are found by their connections (drain on IPTAT), since an
 # extracted netlist renumbers its devices. The limiter's FIRE switch draws on IPTAT while its
 # tail capacitor charges, so the reference's own output is what is timed, not the diode's share.
 # benches/refstart.sp holds the runs.
@@ -13,7 +13,8 @@ source [file join [file dirname [info script]] netlist.tcl]
 
 namespace eval refstart {}
 
-# copy with the drain of IPTAT's pfet moved behind an ammeter
+# copy with the drains of IPTAT's pfets moved behind one ammeter; a drawn source can be
+# several parallel units, and the ammeter then reads their sum
 proc refstart::splice {lines} {
     set found {}
     dict for {cell indices} [netlist::subcircuits $lines] {
@@ -24,12 +25,19 @@ proc refstart::splice {lines} {
             }
         }
     }
-    if {[llength $found] != 1} { error "expected one pfet driving IPTAT, found [llength $found]" }
-    lassign [lindex $found 0] cell index net
-    set words [regexp -all -inline {\S+} [lindex $lines $index]]
-    lset words 1 iptat_meter
-    set spliced [lreplace $lines $index $index [join $words " "] "viptat_meter iptat_meter $net dc 0"]
-    return [list $spliced $cell]
+    if {[llength $found] == 0} { error "expected a pfet driving IPTAT, found none" }
+    set cells [lsort -unique [lmap item $found { lindex $item 0 }]]
+    if {[llength $cells] != 1} { error "pfets driving IPTAT in [llength $cells] subcircuits: $cells" }
+    set net [lindex $found 0 2]
+    foreach item $found {
+        lassign $item cell index
+        set words [regexp -all -inline {\S+} [lindex $lines $index]]
+        lset words 1 iptat_meter
+        lset lines $index [join $words " "]
+    }
+    set last [lindex $found end 1]
+    set spliced [linsert $lines [expr {$last + 1}] "viptat_meter iptat_meter $net dc 0"]
+    return [list $spliced [lindex $cells 0]]
 }
 
 proc refstart::main {} {
