@@ -59,7 +59,7 @@ At slow the ramp difference is close to the reference's lateness in the 1 us ram
 1.62 V to the supply-good edge that starts the hold which fires. In a scratch 1 us ramp it is
 0.23 to 0.44 us at slow over ten mismatch samples (0.26 to 0.31 us at typical).
 
-We propose a trip window of 1.51 to 1.59 V. The ceiling leaves 30 mV under 1.62 V. The floor
+The trip window is 1.51 to 1.59 V. The ceiling leaves 30 mV under 1.62 V. The floor
 costs 12.3 x 0.11 = 1.35 us of ramp difference, so with a lateness target of at most 0.45 us a
 part at the floor still has 0.2 us of margin under the 2 us limit. The ten samples of the trip
 row read 1.535 to 1.579 V at slow and 1.540 to 1.580 V at fast, inside that window with about
@@ -67,27 +67,51 @@ row read 1.535 to 1.579 V at slow and 1.540 to 1.580 V at fast, inside that wind
 
 ## Results
 
-Every figure is from `signoff sim` on the schematic (estimated wire loads, no layout).
+The first table is from `signoff sim` on the schematic (estimated wire loads), with iw_startup on
+its own layout only where the column says so. The ramp rows at typical and fast and the cold
+crossings ran with the 34 um hold MIM (the hold does not enter the ramp difference); every other
+figure is from the design as committed.
 
 | Row | Limit | Slow | Typical | Fast |
 |---|---|---|---|---|
-| trip_window, ten samples | 1.47 to 1.59 V | 1.535 to 1.579 | | 1.540 to 1.580 |
-| ref_startup (1 us ramp, 100 us ramp, enable) | at most 2 us | 0.82 | 0.80 | 0.92 |
-| ramp_difference | at most 2 us | 0.82 | 0.39 | 0.47 |
-| ramp_difference_mismatch, ten samples | at most 2 us | 0.07 to 1.41 | 0.26 to 1.07 | 0.25 to 0.80 |
-| wake_settled (first enable, re-enable) | at most 25 us | 13.60, 14.31 | 12.94, 13.12 | 12.58, 12.61 |
-| startup_once | exactly 1 | 1 | 1 | 1 |
+| trip_window, ten samples | 1.51 to 1.59 V | 1.535 to 1.579 | | 1.540 to 1.580 |
+| trip_window, iw_startup extracted | 1.51 to 1.59 V | 1.527 to 1.567 | | |
+| ref_startup, iw_startup and iw_bias | at most 2 us | 0.82 | 0.80 | 0.92 |
+| ref_startup, iw_startup extracted | at most 2 us | 1.17 | 1.19 | 1.32 |
+| ramp_difference | at most 2 us | 0.81 | 0.39 | 0.47 |
+| ramp_difference_mismatch, ten samples | at most 2 us | 0.05 to 1.26 | 0.26 to 1.07 | 0.25 to 0.80 |
+| ramp_difference_mismatch, iw_startup extracted | at most 2 us | 0.25 to 1.31 (0.90 nominal) | | |
+| wake_settled (first enable, re-enable) | at most 25 us | 14.31, 13.60 | 12.94 to 13.12 | 12.58 to 12.61 |
+| wake_mismatch, ten samples | at most 25 us | 13.71 to 17.96 | | |
+| startup_once, nominal and ten samples at slow | exactly 1 | 1 | 1 | 1 |
 | run_current | at most 500 uA | | 407.7 | |
 | pd_current | at most 2 uA | | | 0.71 |
 
 The ref_startup row prints the largest of its three figures (the 100 us ramp reads 0 at every
-corner). The cold crossings at -40 C (one nominal run each, ramp bench) read:
+corner). The cold crossings at -40 C (one nominal run each, ramp bench, schematic) read:
 
 | Process, -40 C | 1.62 V | 1.98 V |
 |---|---|---|
 | ss, res and cap high | 0.82 us | 0.73 us |
 | tt | 0.51 us | 0.52 us |
 | ff, res and cap low | 0.70 us | 0.74 us |
+
+On the whole core from its extracted layout (the sign-off's own configuration, refstart and
+refloop as command benches on the core):
+
+| Row | Limit | Slow | Typical | Fast |
+|---|---|---|---|---|
+| ref_stability | at least 45 deg | 56.6 | 64.2 | 69.1 |
+| ref_stability, schematic | at least 45 deg | 62.1 | 70.3 | 73.6 |
+| ref_startup | at most 2 us | 1.18 | 1.18 | 1.30 |
+| ramp_difference, nominal and ten samples | at most 2 us | 0.42, 0.22 to 1.30 | | |
+| wake_settled | at most 25 us | | 13.37 to 13.85 | |
+| run_current | at most 500 uA | | 422.4 | |
+| pd_current | at most 2 uA | | | 0.75 |
+
+The running current on the core rose with the other blocks' changes, not with this one: on the
+schematic the same run reads 422.3 uA, and iw_startup with iw_bias alone draws 33.4 uA against
+33.5 uA for the first cut (a scratch block run at typical).
 
 The hold MIM grew from 34 to 37 um. With the faster reference FIRE came 0.4 us earlier at slow,
 in the middle of XTAL's ramp, and the weaker kick cost 3.7 us of the first wake-up (17.3 us).
