@@ -48,7 +48,7 @@ crystal.
 | iw_bias | VDD VSS IREF EN NB PB | nfet diode behind a transmission-gate switch, nfet and pfet lines; EN is ENA | 20 uA with IREF |
 | iw_amp | VDD VSS XTAL G D DREF NB EN | M3 as 25 units, R2 as five parallel 9 kohm units, I3 sink of 25 long units (W12 L6) fed from a local copy of NB, a one-unit replica into 25 R2 for DREF | 280 uA |
 | iw_limiter | VDD VSS D DREF G FIRE IPTAT EN NB | weak-inversion pair (W/L 600, two halves each in a common centroid), R1 near 1 kohm and its twin, RLS, Cc, tail of ten IPTAT units steered by FIRE | 100 uA at 27 C |
-| iw_startup | VDD VSS EN NB FIRE IPTAT ENA | 1:8 pnp ΔVbe reference with a static start-up path, divider and Schmitt comparator, 3 us hold, FIRE driver, enable delay | 14 uA plus IPTAT |
+| iw_startup | VDD VSS EN NB FIRE IPTAT ENA | 1:8 pnp ΔVbe reference with a static start-up path and a zero in its loop; a comparator of the divided supply against the reference's bandgap node (about 1.55 V rising, 70 mV hysteresis), qualified by a detector of the reference's balance; 3 us hold, FIRE driver, enable delay | 23 uA plus IPTAT |
 | iw_squarer | VDD VSS D DREF EN NB READY CLKRAW | nfet-input comparator, hysteresis about 40 mV until READY and 10 mV after, CLKRAW low when off | 20 uA |
 | iw_qualifier | CLKRAW EN FIRE CLK READY | SystemVerilog; counts 32 CLKRAW edges after FIRE, then opens a latch clock gate | kit cells only |
 
@@ -86,9 +86,28 @@ mismatch (duty bench, ten samples at typical, `make test`) ranged from 44.3% to 
 miss the 45 to 55% stretch row. The DREF offset from D's mean is under 0.13 mV at every corner
 with nominal devices (wake bench).
 
+## Layout
+
+The core is drawn by one Magic script a cell (layout/), and layout/iw_core.tcl places the four
+cells in a row and wires them over a channel of metal3 tracks above them, with the core's ports
+on those tracks at its left edge. The core measures about 659 x 240 um; the start-up control
+(221 x 197 um) sets its height. It has no DRC error in Magic's full rules and the kit's KLayout
+deck, and matches its schematic in LVS (`signoff run signoff/iw_core.toml`).
+
+![The drawn core: bias, start-up control, limiter and amplifier, left to right](iw_core_layout.png)
+
+Matching: the limiter pair is a common centroid of two halves each with dummies, R1 and its twin
+are interleaved in one array, the tail units sit in one row around the IPTAT diode, the I3 sink
+units and the replica's sink share one row with the replica at its centroid, R2 and the replica
+resistor are interleaved units of one res_high_po array, the 1:8 pnp pair is a 3 x 3 centroid and
+the reference's mirror units are interdigitated in one row.
+
+Magic's extraction counts the metal4-over-metal3 overlap inside each MIM array on top of the MIM
+device itself, about 4.4% of its capacitance. We read that as an artefact of the extraction: it
+makes the extracted Re(Zpin) slightly pessimistic and the extracted kick slightly optimistic.
+
 ## Not yet done
 
-signoff/pending lists every open item with its reason. In short: the ramp difference is unmet at
-slow, the supply trip under mismatch is outside its window, there is no layout, no real-number
-model, no logic testbench around the model and no flow run for the qualifier, and none of the
-planted faults exists yet.
+signoff/pending lists every open item with its reason. In short: there is no real-number model,
+no logic testbench around it and no flow run for the qualifier, two of the four planted faults
+and the two whole-circuit sweeps are still to be built.
