@@ -48,7 +48,7 @@ crystal.
 | iw_bias | VDD VSS IREF EN NB PB | nfet diode behind a transmission-gate switch, nfet and pfet lines; EN is ENA | 20 uA with IREF |
 | iw_amp | VDD VSS XTAL G D DREF NB EN | M3 as 25 units, R2 as five parallel 9 kohm units, I3 sink of 25 long units (W12 L6) fed from a local copy of NB, a one-unit replica into 25 R2 for DREF | 280 uA |
 | iw_limiter | VDD VSS D DREF G FIRE IPTAT EN NB | weak-inversion pair (W/L 600, two halves each in a common centroid), R1 near 1 kohm and its twin, RLS, Cc, tail of ten IPTAT units steered by FIRE | 100 uA at 27 C |
-| iw_startup | VDD VSS EN NB FIRE IPTAT ENA | 1:8 pnp ΔVbe reference with a static start-up path and a zero in its loop; a comparator of the divided supply against the reference's bandgap node (about 1.55 V rising, 70 mV hysteresis), qualified by a detector of the reference's balance; 3 us hold, FIRE driver, enable delay | 23 uA plus IPTAT |
+| iw_startup | VDD VSS EN NB FIRE IPTAT ENA | 1:8 pnp ΔVbe reference with a static start-up path and a zero in its loop; a comparator of the divided supply against the reference's bandgap node (about 1.55 V rising, 70 mV hysteresis), qualified by a detector of the reference's balance; 3 us hold, FIRE driver, enable delay | 14 uA plus IPTAT |
 | iw_squarer | VDD VSS D DREF EN NB READY CLKRAW | nfet-input comparator, hysteresis about 40 mV until READY and 10 mV after, CLKRAW low when off | 20 uA |
 | iw_qualifier | CLKRAW EN FIRE CLK READY | SystemVerilog; counts 32 CLKRAW edges after FIRE, then opens a latch clock gate | kit cells only |
 
