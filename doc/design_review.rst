@@ -5,8 +5,10 @@ The plan of Iriwake was checked before design work by reading it against the spe
 working concrete cases through it by hand. Each finding below was fixed in the plan before the
 circuits were drawn, and each row names the run that now covers it. A second set of cases, also
 found by reading, was worked through once the first-cut circuit existed; those rows start with
-``case``. Figures are from the schematic (no layout exists yet), from ``make test`` unless a block
-bench is named.
+``case``. A review of the first cut, run against the whole circuit at crossings and under
+mismatch, gave the last set of rows, under their own names. Figures are from ``make test`` in CI
+on a clean clone of this revision unless a block bench is named, with the core extracted from
+its layout (capacitance only) unless the row says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -23,17 +25,17 @@ bench is named.
        At ff, 85 C, res low Re(Zpin) fell to about -200 ohm, and at ss, -40 C the kick grew.
      - The tail is the PTAT current of the start-up reference (ten copies of IPTAT), so the
        pair's gain is a resistor ratio.
-     - ``neg_res`` and ``no_parasitic`` at every corner. zpin: -530 ohm typical, -427 slow,
-       -497 fast. kick: residual under the solver floor at every corner. Met.
+     - ``neg_res`` and ``no_parasitic`` at every corner, and their mismatch twins. zpin: -627 ohm
+       typical, -553 slow, -555 fast (worst of ten samples -568, -472, -515). kick: -87 dB or
+       less at every corner and sample. Met.
    * - hold-from-enable
      - fatal
      - With EN held high, the hold started when the bias woke, so the two supply ramps fired
        from different events and differed by 2.4 to 4.3 us.
      - The hold runs only while VDD is above the rising trip and is cleared below the falling
        trip and whenever EN is low.
-     - ``ramp_difference``: 1.28 us typical, 1.02 fast, 2.48 slow. Not met at slow, listed as
-       open. The first cut also missed at typical (3.17 us) because the bias choked below
-       1.5 V and the monitor tripped at 1.38 V; that was fixed in iw_bias.
+     - ``ramp_difference``: 0.17 us typical, 0.42 slow, 0.33 fast (1.30 us worst of ten samples,
+       at slow). Met. The first cut missed at slow (2.48 us); see cold-ramp below.
    * - reference-zero-state
      - serious
      - A ΔVbe core has a zero-current solution. An operating point there has FIRE low and no
@@ -55,21 +57,22 @@ bench is named.
      - R1 and RLS held G at VDD with the limiter off, and nothing pulled XTAL to VSS.
      - A pfet at the RLS top, long nfets pulling G and XTAL to VSS, and IREF opened by a series
        switch.
-     - ``pd_current``: 0.71 uA at fast. Met.
+     - ``pd_current``: 0.75 uA at fast. Met.
    * - disable-ringing
      - serious
      - Dropping the tail in 20 ns stepped XTAL and added up to 200 uA to the resonator current.
      - On EN low the tail ramps down over about 1 us (a small sink discharges its mirror gate),
        and only when ENA falls are G and XTAL pulled down, by long devices, over microseconds.
-     - ``peak_current`` up to 5 us after EN falls: 146 uA typical, 172 slow, 157 fast at
-       30 pF. Met.
+     - ``peak_current`` up to 5 us after EN falls: 139 uA typical, 95 slow, 170 fast at 30 pF.
+       The drive deck prints nothing unless FIRE rose, so the peak is taken with the oscillator
+       running. Met.
    * - resonator-current
      - serious
      - The first row counted the motional branch only, and a fast FIRE step into 30 pF drew
        nearly I3.
      - The row takes the current into the whole resonator model, the tail rises in about
        100 ns, and the dominant pole sits at G.
-     - ``peak_current`` at 5 and 30 pF: at most 172 uA. Met.
+     - ``peak_current`` at 5 and 30 pF: at most 170 uA. Met.
    * - iref-in-powerdown
      - serious
      - Holding IREF at VSS in power-down cost the host 10 uA.
@@ -82,23 +85,24 @@ bench is named.
      - The residual is taken against the pin's own step, and the kick deck prints no figure
        unless that step is at least 7 mV (it divides between the 30 pF shunt and the pin's own
        capacitance).
-     - ``no_parasitic``: step 9.0 to 9.2 mV at every corner on the schematic. Met.
+     - ``no_parasitic``: step 9.0 to 9.2 mV at every corner on the first cut's schematic. Met.
    * - replica-offset
      - minor
      - The I3 sink and its replica sat 0.7 V apart in drain voltage, which alone gave about
        21 mV of DREF offset.
      - The replica carries one M3 unit at M3's current density, so its sink sits at the XTAL
        level. Sink and replica are repeated units of one device.
-     - ``dref_offset_mv`` printed by wake: under 0.13 mV at every corner (nominal devices).
+     - ``dref_offset_mv`` printed by wake: under 0.13 mV at every corner (nominal devices); see
+       dref-offset for the offset under mismatch.
    * - case 1: trip under mismatch
      - serious
      - The rising trip is centred at 1.54 V with 80 mV to 1.62 V. A few millivolts of offset in
        the ΔVbe loop, multiplied by the reference's gain, can lift it above 1.62 V, and only the
        duty deck ran mismatch.
      - Held. The trip bench with ten fixed-seed samples gave 1.313 to 1.571 V at slow and 1.493
-       to 1.611 V at fast, outside 1.47 to 1.59 V. Sizing the ΔVbe loop and comparator for it
-       is open.
-     - ``trip_window`` in the project's crossings configuration. Not met, listed as open.
+       to 1.611 V at fast on the first cut; see trip-settling for the fix.
+     - ``trip_window`` in the project's crossings configuration (schematic): 1.535 to 1.579 V at
+       slow and 1.540 to 1.579 V at fast against the project's 1.51 to 1.59 V. Met.
    * - case 2: re-enable during the disable ramps
      - serious
      - EN low for 0.5 us while the reference still reads "supply good" could leave FIRE high or
@@ -129,5 +133,77 @@ bench is named.
      - The stability rule was set at slow with high capacitance. With cold, high resistors and
        low MIM capacitance the margin could fall below what 40 dB of decay needs.
      - Checked: Cc is sized so that the kick still decays at that crossing.
-     - ``kick_caplow`` in the project's crossings configuration (ss, 1.62 V, -40 C, res high,
-       cap low).
+     - ``kick_caplow`` in signoff/iw_caplow.toml (ss, 1.62 V, -40 C, res high, cap low,
+       schematic): -139 dB, the solver floor. Met with Cc at 5.5 pF; at 4.3 pF it read -43 dB.
+   * - dref-offset
+     - serious
+     - DREF's offset from D's mean was -21 to +19 mV over ten samples at typical, and Re(Zpin)
+       read -333 ohm in the worst sample at slow.
+     - Runs with mismatch on one group at a time (doc/mismatch_by_group.md) put almost all of it
+       on the replica's single sink unit. The 25 sink units, the replica's sink and a local NB
+       diode are now long units (W12 L6, 18 times the old area) fed from a local copy of NB.
+     - ``neg_res_mismatch``: worst -568, -472, -515 ohm at typical, slow and fast. The offset's
+       sigma at typical fell from 13 mV to 2.4 mV (wake, ten samples, schematic of the amplifier
+       block run). Met.
+   * - wake-window
+     - serious
+     - A wake-up of 17.1 us broke the wake bench's measurement, and one of 16.1 us gave a wrong
+       frequency across the power-down.
+     - Each enable of the wake bench leaves 25 us for READY (the first 4.5 us more for 16 clock
+       periods), and the ramp bench 25.2 us after the supply crosses 1.62 V. A late READY prints
+       its window's length, which fails the row, and 16 periods that do not fit before EN falls
+       give no frequency.
+     - Unit tests of benches/measure.tcl: wake-late-ready, wake-short-window,
+       wake-clock-across-power-down, wake-late-second, ramp-late, ramp-short. ``wake_mismatch``:
+       at most 16.54 us. Met.
+   * - trip-settling
+     - serious
+     - The rising trip under mismatch spread from 1.313 to 1.611 V, and a supply good reached
+       while the reference was starting was latched.
+     - The comparator compares the divided supply with the reference's own bandgap node, so the
+       tap's PTAT sink (the largest share, 74 mV sigma) is gone, and its decision counts only
+       while a detector finds the reference's amplifier balanced. Shares by group are in
+       doc/iw_startup-trip-study.md.
+     - ``trip_window`` (schematic, ten samples): 1.535 to 1.579 V at slow and 1.540 to 1.579 V
+       at fast. Met.
+   * - cold-ramp
+     - serious
+     - ``ramp_difference`` was 2.48 us at slow; the cold reference settled about 1 us late in the
+       1 us ramp.
+     - A faster reference loop (a zero in series with its compensation), and the trip window's
+       floor set at 1.51 V from the budget of 12.3 us/V times (1.62 V minus the trip) plus the
+       lateness.
+     - ``ramp_difference`` and its mismatch twin: at most 1.30 us. ``ramp_difference_cold``
+       (schematic) at ss, tt and ff, 1.62 and 1.98 V, -40 C: 0.65 to 0.84 us. Met.
+   * - reference-loop
+     - serious
+     - The reference's loop once rang for 5 us after enable, and no figure showed its stability
+       or its start-up from a slow ramp.
+     - refloop splices a Middlebrook probe at the gate of the nfet that sinks the mirror's
+       master into a copy of the simulated netlist, found by connections, so it runs on the
+       extracted core. refstart runs the whole core and times the reference's own output through
+       a spliced ammeter, up to the start of FIRE's edge.
+     - ``ref_stability``: 64.2, 56.6 and 69.1 deg at typical, slow and fast. ``ref_startup``: at
+       most 1.30 us. Met.
+   * - mismatch-rows
+     - serious
+     - Only duty and the trip ran mismatch.
+     - The `_mismatch` twins of neg_res, no_parasitic, wake_settled, startup_once, glitch_free,
+       function and ramp_difference run ten fixed-seed samples at every corner.
+     - All seven met at every corner (README).
+   * - pd-after-run
+     - minor
+     - pd started from an operating point with EN low, where a cold emitter's charge after a
+       disable cannot show.
+     - pd takes its figure 10 to 20 us after EN falls, following a run to READY, and prints
+       nothing unless READY rose and ENA fell.
+     - ``pd_current``: 0.75 uA at fast. ``pd_after_run_slow`` in the crossings configuration
+       (schematic): 0.008 uA. Met.
+   * - schematic-source
+     - minor
+     - The leaf schematics were a grid of unconnected devices typed out by a netlist writer.
+     - The five leaves are drawn by hand as schematics and are the source; the writer and its
+       netlist sources are gone.
+     - At the change, netgen compared each new LVS netlist with the old one ("Circuits match
+       uniquely" for all five) and the wire-load capacitor lines were compared as text
+       (identical). Done.

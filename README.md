@@ -31,31 +31,49 @@ findings and what covers them.
 
 ## Results
 
-Each figure is from `signoff run signoff/iriwake.toml` as `make test` runs it on this revision,
-on the schematic (estimated wire loads, no layout). The limit is the specification's.
+Each figure is from `signoff run` as `make test` ran it in CI on a clean clone of this revision
+(`make test` took 1724 s on 8 cores). The limit is the specification's, or the project's where
+the row is the project's own. In the netlist column, "extracted" means the core's extracted
+layout (capacitance only) with the squarer and the qualifier as schematic and RTL, and
+"schematic" means every block from its schematic with estimated wire loads. Mismatch rows give
+the worst of ten fixed-seed samples.
 
-| Row | Limit | Typical | Slow | Fast | Bench |
-|---|---|---|---|---|---|
-| neg_res, Re(Zpin) at 4 MHz, 30 pF | at most -300 ohm | -530 | -427 | -497 | zpin |
-| no_parasitic, kick residual | at most -40 dB | -139 (solver floor) | -139 | -139 | kick |
-| wake_settled, first enable and re-enable | at most 25 us | 13.04 | 13.60 | 12.65 | wake |
-| wake_ramp_1us | at most 25 us | 12.66 | 14.28 | 12.16 | ramp |
-| wake_ramp_20us | at most 25 us | 11.38 | 11.80 | 11.14 | ramp |
-| ramp_difference | at most 2 us | 1.28 | **2.48 (unmet)** | 1.02 | ramp |
-| startup_once, FIRE edges per enable | exactly 1 | 1 | 1 | 1 | wake |
-| peak_current, 50 ohm, 5 and 30 pF | at most 250 uA | 146 | 172 | 157 | drive |
-| run_current | at most 500 uA, typical | 408 | | | wake |
-| pd_current | at most 2 uA, fast | | | 0.71 | pd |
-| function, CLK frequency | 3.7 to 4.1 MHz | 3.881 | 3.866 | 3.900 | wake |
-| glitch_free, narrowest CLK phase | at least 50 ns | 119.6 | 115.6 | 124.8 | wake |
-| duty (stretch), ten mismatch samples | 45 to 55% | 44.3 to 50.9 (two samples miss) | | | duty |
-| run_current_low (stretch) | at most 300 uA | 408 (unmet) | | | wake |
+| Row | Limit | Typical | Slow | Fast | Bench | Netlist |
+|---|---|---|---|---|---|---|
+| neg_res, Re(Zpin) at 4 MHz, 30 pF | at most -300 ohm | -627 | -553 | -555 | zpin | extracted |
+| neg_res_mismatch | at most -300 ohm | -568 | -472 | -515 | zpin | extracted |
+| no_parasitic, kick residual | at most -40 dB | -87 | -139 | -139 | kick | extracted |
+| no_parasitic_mismatch | at most -40 dB | -87 | -99 | -99 | kick | extracted |
+| ref_stability, reference loop phase margin | at least 45 deg | 64.2 | 56.6 | 69.1 | refloop | extracted |
+| ref_startup, reference start-up | at most 2 us | 1.18 | 1.18 | 1.30 | refstart | extracted |
+| wake_settled, first enable and re-enable | at most 25 us | 13.85 | 14.95 | 12.93 | wake | extracted |
+| wake_mismatch | at most 25 us | 14.26 | 16.54 | 13.31 | wake | extracted |
+| wake_ramp_1us | at most 25 us | 12.92 | 13.92 | 12.72 | ramp | extracted |
+| wake_ramp_20us | at most 25 us | 12.75 | 13.49 | 12.39 | ramp | extracted |
+| ramp_difference | at most 2 us | 0.17 | 0.42 | 0.33 | ramp | extracted |
+| ramp_difference_mismatch | at most 2 us | 0.65 | 1.30 | 0.57 | ramp | extracted |
+| startup_once and its mismatch twin, FIRE edges per enable | exactly 1 | 1 | 1 | 1 | wake | extracted |
+| peak_current, 50 ohm, 5 and 30 pF | at most 250 uA | 139 | 95 | 170 | drive | extracted |
+| run_current | at most 500 uA, typical | 422 | | | wake | extracted |
+| pd_current | at most 2 uA, fast | | | 0.75 | pd | extracted |
+| function, CLK frequency | 3.7 to 4.1 MHz | 3.895 | 3.880 | 3.913 | wake | extracted |
+| function_mismatch | 3.7 to 4.1 MHz | 3.891 to 3.903 | 3.873 to 3.889 | 3.909 to 3.919 | wake | extracted |
+| glitch_free, narrowest CLK phase | at least 50 ns | 119.3 | 115.5 | 125.0 | wake | extracted |
+| glitch_free_mismatch | at least 50 ns | 116.2 | 109.0 | 120.5 | wake | extracted |
+| duty (stretch), ten mismatch samples | 45 to 55% | 46.6 to 49.2 | | | duty | extracted |
+| run_current_low (stretch) | at most 300 uA | 422 (unmet) | | | wake | extracted |
+| core_neg_res, the core alone (signoff/iw_core.toml) | at most -300 ohm | -632 | -558 | -555 | core_zpin | extracted |
+| trip_window, project row, ten samples | 1.51 to 1.59 V | | 1.535 to 1.579 | 1.540 to 1.579 | trip | schematic |
+| ramp_difference_cold, project row, -40 C | at most 2 us | tt: 0.75 (1.62 V), 0.69 (1.98 V) | ss 1.98 V: 0.80 | ff: 0.65 (1.62 V), 0.84 (1.98 V) | ramp | schematic |
+| pd_after_run_slow, project row | at most 2 uA | | 0.008 | | pd | schematic |
+| kick_caplow, project row, ss -40 C, res high, cap low | at most -40 dB | | -139 | | kick | schematic |
 
-The kick residual sits at the floor that the kick deck puts on a residual below 1 nV, which is
-under the solver's tolerance.
-CLK runs below 4 MHz because
-the Q 50 bench resonator is pulled much further by the pin's reactance than a real crystal would
-be. The open items, with their reasons, are in signoff/pending, which `make test` prints.
+The model, logic and flow rows are not built yet and stand in signoff/pending. The kick residual
+of -139 dB is the floor that the kick deck puts on a residual below 1 nV, under the solver's
+tolerance; where it reads -87 to -99 dB the pin has a residual of some microvolts. CLK runs below
+4 MHz because the Q 50 bench resonator is pulled much further by the pin's reactance than a real
+crystal would be. The crossings of the specification's ranges are recorded in doc/crossings.md.
+The open items, with their reasons, are in signoff/pending, which `make test` prints.
 
 ## Use
 
