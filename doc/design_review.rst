@@ -143,8 +143,8 @@ its layout (capacitance only) unless the row says schematic.
        on the replica's single sink unit. The 25 sink units, the replica's sink and a local NB
        diode are now long units (W12 L6, 18 times the old area) fed from a local copy of NB.
      - ``neg_res_mismatch``: worst -568, -472, -515 ohm at typical, slow and fast. The offset's
-       sigma at typical fell from 13 mV to 2.4 mV (wake, ten samples, schematic of the amplifier
-       block run). Met.
+       sigma at typical fell from 13 mV to 2.4 mV (wake bench, ten samples, schematic) and
+       2.0 mV with the amplifier extracted. Met.
    * - wake-window
      - serious
      - A wake-up of 17.1 us broke the wake bench's measurement, and one of 16.1 us gave a wrong

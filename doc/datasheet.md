@@ -80,11 +80,14 @@ current over this ramp too.
 
 ## Performance
 
-See the table in the README for every row at every corner. The running supply current is 408 uA
-at typical (wake bench, `make test`), against 500 uA. The 300 uA stretch row is not met. The duty cycle under
-mismatch (duty bench, ten samples at typical, `make test`) ranged from 44.3% to 50.9%, so two of ten samples
-miss the 45 to 55% stretch row. The DREF offset from D's mean is under 0.13 mV at every corner
-with nominal devices (wake bench).
+See the table in the README for every row at every corner, with its netlist. From that run
+(`make test` in CI, the core extracted): Re(Zpin) at 4 MHz with 30 pF is -627 ohm typical and
+-553 ohm at slow, -472 ohm in the worst of ten mismatch samples; wake-up takes 12.9 to 14.9 us
+with nominal devices and at most 16.5 us under mismatch; the running supply current is 422 uA at
+typical against 500 uA, so the 300 uA stretch row is not met; the power-down current is 0.75 uA
+at fast, 85 C. The duty cycle under mismatch (duty bench, ten samples at typical) ranged from
+46.6% to 49.2%, inside the 45 to 55% stretch row. The DREF offset from D's mean has a sigma of
+2.4 mV over ten samples at typical (wake bench, schematic).
 
 ## Layout
 
