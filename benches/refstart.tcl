@@ -71,7 +71,8 @@ proc refstart::main {} {
         if {![string is double -strict [lindex $line 2]]} { error "unreadable figure '$line'" }
         puts $line
     }
-    foreach line $dead { puts stderr "refstart: $line" }
+    # a case without a figure must fail the row, not leave it to the other two
+    if {[llength $dead] > 0} { error "no figure for [llength $dead] case(s): [join $dead {; }]" }
     return 0
 }
 
