@@ -115,6 +115,7 @@ proc sweeps::gap {table vdd} {
     # a full count after the re-enable's FIRE
     set fire [measure::first_after $fire_rises $reenable]
     set back [measure::first_after $ready_rises $reenable]
+    if {$fire ne ""} { lappend figures refire_us [expr {($fire - $reenable) * 1e6}] }
     if {$fire eq ""} {
         lappend errors "FIRE does not rise after the re-enable, so there is no count to check"
     } elseif {$back eq ""} {

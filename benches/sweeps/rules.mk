@@ -1,7 +1,7 @@
 # whole-circuit sweeps and the Re(Zpin) curves, outside CI (doc/sweeps.md)
 SWEEPS := benches/sweeps/sweeps.toml
 SWEEP_CORNERS := typical slow
-SWEEP_GAPS := 50n,200n,500n,1u,3u,10u
+SWEEP_GAPS := 50n,100n,200n,500n,1u,3u,10u
 # Each whole-circuit run takes minutes of one core, so no more than two run at once.
 SWEEP_JOBS := 2
 SUPPLY_typical := 1.8

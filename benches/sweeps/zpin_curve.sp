@@ -18,6 +18,7 @@ let fired = v(fire) gt 0.7 * v(vdd)
 let iptat_volts = v(xcore.iptat)
 set tail_value = $&tail
 set fired_value = $&fired
+set xtal_value = $&v(xtal)
 
 * IPTAT from the copy of its diode at the same voltage; the tail mirror is ten diodes
 alter vdcopy dc = $&iptat_volts
@@ -40,6 +41,7 @@ if $fired_value
     wrdata zpin_curve.txt re_ohm im_ohm
     echo "re_ohm = $&re_4mhz"
     echo "re_min_ohm = $&re_min"
+    echo "xtal_dc_v = $xtal_value"
   else
     echo "zpin_curve: the tail is not fired (under half of ten times IPTAT), no curve"
   end

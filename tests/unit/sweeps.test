@@ -112,9 +112,9 @@ test gap-known "known gap, wake-ups, READY's fall, recount and narrowest phase" 
     list [near [figure $result gap_ns] 1000.0 0.01] [figure $result fire_edges] \
         [lmap value [figure $result t_ready_us] {format %.3f $value}] \
         [near [figure $result ready_fall_ns] 70.0 0.01] [near [figure $result ready_fall_periods] 0.28 1e-4] \
-        [figure $result clk_off_faults] [figure $result recount_edges] \
+        [figure $result clk_off_faults] [figure $result recount_edges] [near [figure $result refire_us] 3.0 1e-6] \
         [near [figure $result min_pulse_ns] 100.0 0.01] [lindex $result 1] [lindex $result 2]
-} -result {1 {1 1} {12.001 11.971} 1 1 0 36 1 {} {}}
+} -result {1 {1 1} {12.001 11.971} 1 1 0 36 1 1 {} {}}
 
 test gap-half-clock "a 2 MHz CLKRAW doubles the period, halves READY's fall in periods and the recount" -body {
     set raw [pulse_train 5e-6 500e-9 200e-9 47e-6]
