@@ -1,23 +1,32 @@
 # Iriwake datasheet
 
-Iriwake is a 4 MHz single-pin crystal oscillator for SKY130. The crystal connects between XTAL
-and VSS, and the macro gives the pin a negative resistance large enough to start and hold the
-crystal with 30 pF of shunt capacitance. Every block exists at transistor level and the whole
-circuit runs at the three corners with ten fixed-seed mismatch samples where matching matters.
-The core cells are drawn in Magic, and each figure below says whether it comes from the
-schematic (estimated wire loads) or the extracted layout (capacitance only).
+Iriwake is a 4 MHz single-pin crystal oscillator hard macro for SKY130 (sky130A). The crystal
+connects between XTAL and VSS, and the macro gives the pin a negative resistance of at least
+300 ohm with 30 pF of shunt at every corner, so that it starts and holds the crystal. It wakes from
+power-down to a released clock in under 25 us and draws under 2 uA while asleep. CLK stays low
+until the oscillation is established and then starts without a short phase, and READY marks the
+release. Its use is as the housekeeping clock of a controller that sleeps between bursts.
+
+The core (amplifier, limiter, start-up control and bias) is drawn in Magic, and the figures below
+are taken on its extracted layout (capacitance only) with the squarer as schematic and the
+qualifier as RTL, unless a row says otherwise.
 
 ## Pins
 
 | Pin | Direction | Level | Notes |
 |---|---|---|---|
-| VDD | supply | 1.62 to 1.98 V | core, squarer and logic |
+| VDD | supply | 1.62 to 1.98 V | one supply for the core, the squarer and the qualifier |
 | VSS | supply | 0 V | crystal return |
-| XTAL | analog | about 0.63 V DC when fired (zpin operating point, typical, schematic) | crystal to VSS, 5 to 30 pF shunt; pulled to VSS in power-down |
-| EN | input | CMOS | asserted high; low is power-down |
-| IREF | input | 10 uA sourced into the pin | opened in power-down, so the host source sits at its compliance |
-| CLK | output | CMOS, drives a kit cell and 0.1 pF | low until released |
-| READY | output | CMOS | asserted with the first released CLK edge |
+| XTAL | analog | 0.63 V DC when fired (0.52 V at slow, 0.76 V at fast) | crystal to VSS with 5 to 30 pF of shunt; pulled to VSS in power-down |
+| EN | input | CMOS, VDD levels | asserted high; low is power-down |
+| IREF | input | 10 uA sourced into the pin | opened in power-down, so the host's source sits at its compliance |
+| CLK | output | CMOS, VDD levels, from a kit buffer (buf_2) | low until released; about 3.9 MHz on the bench resonator |
+| READY | output | CMOS, VDD levels, from a kit buffer (buf_2) | asserted with the first released CLK edge |
+
+The XTAL levels are the operating points of the Re(Zpin) curves below (extracted). The benches
+drive EN through 1 kohm with 1 ns edges and load CLK and READY with a kit inverter (inv_1) and
+0.1 pF each. IREF comes from a source with its compliance at the supply, so the supply figures
+count the macro's VDD pin only.
 
 ## How it works
 
@@ -37,67 +46,139 @@ IPTAT, the ΔVbe / Rp current of the start-up control's reference, and the pair'
 ratio of res_high_po resistors.
 
 The dominant pole sits at G. Its capacitor Cc draws its current through RLS as well as R1, so the
-pole is at 1 / ((R1 + RLS) Cc), about 30 ns with Cc = 7.25 pF (four 29.9 um MIM units). Both resistors are res_high_po, so
-the pole tracks |Rn0| over the resistor corners and the pin stays stable with 30 pF and no
-crystal.
-
-### Blocks
+pole is at 1 / ((R1 + RLS) Cc). Both resistors are res_high_po, so the pole tracks |Rn0| over
+the resistor corners and the pin stays stable with 30 pF and no crystal.
 
 | Block | Ports | Content | Design current, typical |
 |---|---|---|---|
 | iw_bias | VDD VSS IREF EN NB PB | nfet diode behind a transmission-gate switch, nfet and pfet lines; EN is ENA | 20 uA with IREF |
 | iw_amp | VDD VSS XTAL G D DREF NB EN | M3 as 25 units, R2 as five parallel 9 kohm units, I3 sink of 25 long units (W12 L6) fed from a local copy of NB, a one-unit replica into 25 R2 for DREF | 280 uA |
-| iw_limiter | VDD VSS D DREF G FIRE IPTAT EN NB | weak-inversion pair (W/L 600, two halves each in a common centroid), R1 near 1 kohm and its twin, RLS, Cc, tail of ten IPTAT units steered by FIRE | 100 uA at 27 C |
-| iw_startup | VDD VSS EN NB FIRE IPTAT ENA | 1:8 pnp ΔVbe reference with a static start-up path and a zero in its loop; a comparator of the divided supply against the reference's bandgap node (about 1.55 V rising, 70 mV hysteresis), qualified by a detector of the reference's balance; 3 us hold, FIRE driver, enable delay | 14 uA plus IPTAT |
+| iw_limiter | VDD VSS D DREF G FIRE IPTAT EN NB | weak-inversion pair (W/L 600, two halves each in a common centroid), R1 near 1 kohm and its twin, RLS, Cc of 5.5 pF, tail of ten IPTAT units steered by FIRE | 100 uA at 27 C |
+| iw_startup | VDD VSS EN NB FIRE IPTAT ENA | 1:8 pnp ΔVbe reference with a static start-up path; a comparator of the divided supply against the reference's bandgap node, qualified by the reference's balance (rising trip 1.51 to 1.59 V); 3 us hold, FIRE driver, enable delay | 14 uA plus IPTAT |
 | iw_squarer | VDD VSS D DREF EN NB READY CLKRAW | nfet-input comparator, hysteresis about 40 mV until READY and 10 mV after, CLKRAW low when off | 20 uA |
 | iw_qualifier | CLKRAW EN FIRE CLK READY | SystemVerilog; counts 32 CLKRAW edges after FIRE, then opens a latch clock gate | kit cells only |
 
-The currents are design values; the measured total is under Performance.
+The currents are design values. The measured total is 422 uA at typical (see Performance).
 
-ENA is a delayed enable from iw_startup. It rises with EN and falls 2 to 3 us after EN falls, so
-the bias, squarer and limiter stay on while the tail ramps down and the qualifier closes its gate.
+## Enable and disable
 
-### Enable and disable
+ENA is a delayed enable from iw_startup. It rises with EN and falls 2.65 us after EN falls
+(typical), so the bias, the squarer and the limiter stay on while the tail ramps down and the
+qualifier closes its gate.
 
-| Step | Enable | Disable |
+| Step | Enable (EN rises, supply settled) | Disable (EN falls) |
 |---|---|---|
-| 1 | EN raises ENA at once; bias and reference start; the limiter's RLS switch turns on slowly and G and XTAL rise to their DC level | FIRE falls at once; the qualifier closes the gate at the next CLKRAW low and drops READY |
+| 1 | ENA rises at once; the bias and the reference start; the limiter's RLS switch turns on slowly and G and XTAL rise to their DC level | FIRE falls within 4 ns; the qualifier closes the gate at the next CLKRAW low and drops READY with CLK |
 | 2 | once VDD is above the rising trip, the 3 us hold runs; below the falling trip it is cleared | the tail current ramps down over about 1 us |
-| 3 | FIRE steers I2 into the pair; G falls by RLS I2 + A and kicks the crystal | ENA falls; G and XTAL are pulled to VSS by long devices, then everything is off |
-| 4 | the envelope grows; the squarer starts toggling | |
+| 3 | FIRE steers I2 into the pair; G falls by RLS I2 + A and kicks the crystal | ENA falls; G and XTAL are pulled to VSS by long devices, then every branch is off |
+| 4 | the envelope grows and the squarer starts toggling | |
 | 5 | the qualifier counts 35 CLKRAW edges (2 to release its reset, then 32) and releases CLK with READY | |
 
-Any EN low clears the hold, FIRE and the edge count, so a re-enable always waits a full hold and
-32 new edges.
+At the typical corner FIRE rises 4.67 us after EN and READY 13.85 us after EN (wake bench,
+extracted). Because the gate closes only while CLKRAW is low, READY falls between 1.1 and 120 ns
+after EN (0 to 0.47 of a clock period, depending on the clock phase), and the last CLK pulse keeps
+its full width. A re-enable waits for a new FIRE and a new count of 35 edges. It takes 12.6 to
+12.7 us after an EN low of 0.2 to 1 us, while ENA is still high, and 13.4 us after 3 or 10 us,
+when the bias and reference start again. An EN low of 50 ns does not clear the hold: FIRE
+returns 4 ns after EN, the count still restarts, and READY follows 8.9 us after the re-enable.
+The enable-gap and disable-phase sweeps behind these figures are recorded in doc/sweeps.md,
+with the slow corner.
 
-![XTAL, D and CLK from enable at the typical corner](wake_typical.png)
+![XTAL, D, CLK and READY from enable at the typical corner](wake_typical.png)
 
-The plot is from `make wake` (wake bench, typical corner, nominal devices). EN rises at 1 us,
-falls at 31.03 us inside a CLK phase, and rises again at 36 us; each enable leaves 25 us for
-READY, so that a wake-up at the limit still gives a figure. XTAL rises in about 0.5 us after
-enable, which is quicker than the 1 us that the plan asked for; the drive bench takes its peak
-current over this ramp too.
+The plot is made by `make wake` (wake bench, typical corner, nominal devices, extracted core)
+with doc/plot_wake.tcl. EN rises at 1 us, falls at 31.03 us inside a CLK phase, and rises again at
+36 us. XTAL rises to about 0.93 V some 2 us after enable, FIRE at 5.7 us kicks it down to its
+running level of 0.63 V, and READY rises at 14.85 us. After the disable XTAL drifts up as the tail
+ramps down and is pulled to VSS when ENA falls. The re-enable gives READY 13.37 us after EN.
 
 ## Performance
 
-See the table in the README for every row at every corner, with its netlist. From that run
-(`make test` in CI, the core extracted): Re(Zpin) at 4 MHz with 30 pF is -627 ohm typical and
--553 ohm at slow, -472 ohm in the worst of ten mismatch samples; wake-up takes 12.9 to 14.9 us
-with nominal devices and at most 16.5 us under mismatch; the running supply current is 422 uA at
-typical against 500 uA, so the 300 uA stretch row is not met; the power-down current is 0.75 uA
-at fast, 85 C. The duty cycle under mismatch (duty bench, ten samples at typical) ranged from
-46.6% to 49.2%, inside the 45 to 55% stretch row. The DREF offset from D's mean has a sigma of
-2.4 mV over ten samples at typical (wake bench, schematic).
+Every figure in this table comes from `signoff run`, as `make test` ran it in CI on a clean clone
+of revision 3647d9b (1724 s on 8 cores), on all four configurations in signoff/. The limits are
+the specification's, and the last five rows are the project's own. Min and Max are the extremes
+of that run's figures over the three corners (typical: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -40 C,
+resistors and capacitors high; fast: ff, 1.98 V, 85 C, low). A mismatch row runs ten fixed-seed
+samples at each corner, and its figures are the worst sample at each corner, since the run
+reports no other. Typ is the typical corner.
+
+| Row | Condition | Limit | Min | Typ | Max | Netlist |
+|---|---|---|---|---|---|---|
+| neg_res | Re(Zpin) at 4 MHz, 30 pF, small-signal | at most -300 ohm | -627 | -627 | -553 | extracted |
+| neg_res_mismatch | the same, ten samples | at most -300 ohm | -568 | -568 | -472 | extracted |
+| no_parasitic | kick residual 1 to 2 us after a 10 mV step, no resonator, 30 pF | at most -40 dB | -139 | -87 | -87 | extracted |
+| no_parasitic_mismatch | the same, ten samples | at most -40 dB | -99 | -87 | -87 | extracted |
+| ref_stability | phase margin of the reference loop | at least 45 deg | 56.6 | 64.2 | 69.1 | extracted |
+| ref_startup | reference start-up, worst of 1 us and 100 us ramps and an enable | at most 2 us | 1.18 | 1.18 | 1.30 | extracted |
+| wake_settled | EN to READY, first enable and re-enable, 100 ohm, 30 pF | at most 25 us | 12.93 | 13.85 | 14.95 | extracted |
+| wake_mismatch | the same, ten samples | at most 25 us | 13.31 | 14.26 | 16.54 | extracted |
+| wake_ramp_1us | supply at 1.62 V to READY, 1 us ramp | at most 25 us | 12.72 | 12.92 | 13.92 | extracted |
+| wake_ramp_20us | supply at 1.62 V to READY, 20 us ramp | at most 25 us | 12.39 | 12.75 | 13.49 | extracted |
+| ramp_difference | between the two ramps | at most 2 us | 0.17 | 0.17 | 0.42 | extracted |
+| ramp_difference_mismatch | the same, ten samples | at most 2 us | 0.57 | 0.65 | 1.30 | extracted |
+| startup_once | FIRE edges in each enable period | exactly 1 | 1 | 1 | 1 | extracted |
+| startup_once_mismatch | the same, ten samples | exactly 1 | 1 | 1 | 1 | extracted |
+| peak_current | resonator current, 50 ohm, 5 and 30 pF, enable to 5 us after disable | at most 250 uA | 95 | 139 | 170 | extracted |
+| run_current | supply current with CLK running and loaded, typical only | at most 500 uA | | 422 | | extracted |
+| pd_current | supply current with EN low, fast corner only | at most 2 uA | | | 0.75 | extracted |
+| function_typical | CLK frequency over 16 periods, typical only | 3.7 to 4.1 MHz | | 3.895 | | extracted |
+| function | the same at every corner | 3.7 to 4.1 MHz | 3.880 | 3.895 | 3.913 | extracted |
+| function_mismatch | the same, ten samples (both ends) | 3.7 to 4.1 MHz | 3.873 | 3.891 to 3.903 | 3.919 | extracted |
+| glitch_free | narrowest CLK phase from enable to the end of the run | at least 50 ns | 115.5 | 119.3 | 125.0 | extracted |
+| glitch_free_mismatch | the same, ten samples | at least 50 ns | 109.0 | 116.2 | 120.5 | extracted |
+| model_agree | the model's wake-up error against the transistors | at most 15% | not yet run | | | model |
+| logic_bench | failed checks of the qualifier's testbench around the model | 0 | not yet run | | | RTL |
+| logic_reset | unknown outputs after reset, Icarus | 0 | not yet run | | | RTL |
+| flow_violations | routing, DRC and antenna violations of the qualifier | 0 | not yet run | | | routed |
+| flow_setup_slow | worst setup slack, slow, 5% derate | at least 0 ns | not yet run | | | routed |
+| flow_hold_slow | worst hold slack, slow, 5% derate | at least 0 ns | not yet run | | | routed |
+| flow_setup_fast | worst setup slack, fast, 5% derate | at least 0 ns | not yet run | | | routed |
+| flow_hold_fast | worst hold slack, fast, 5% derate | at least 0 ns | not yet run | | | routed |
+| duty (stretch) | CLK duty cycle, ten samples at typical (both ends) | 45 to 55% | 46.6 | | 49.2 | extracted |
+| run_current_low (stretch) | supply current, typical only | at most 300 uA | | 422 (unmet) | | extracted |
+| core_neg_res (project) | Re(Zpin) of the core alone, on the core configuration's own extraction | at most -300 ohm | -632 | -632 | -555 | extracted |
+| trip_window (project) | rising supply trip, ten samples at slow and fast (both ends) | 1.51 to 1.59 V | 1.535 | | 1.579 | schematic |
+| ramp_difference_cold (project) | ramp difference at -40 C: tt 1.62 and 1.98 V, ss 1.98 V, ff 1.62 and 1.98 V | at most 2 us | 0.65 | | 0.84 | schematic |
+| pd_after_run_slow (project) | power-down current after a run to READY, slow only | at most 2 uA | | | 0.008 | schematic |
+| kick_caplow (project) | kick residual at ss, -40 C, resistors high, MIM low | at most -40 dB | | | -139 | schematic |
+
+A kick residual of -139 dB is the floor that the kick deck puts under a residual below 1 nV. CLK
+runs below 4 MHz because the Q 50 bench resonator is pulled much further by the pin's reactance
+than a real crystal would be. In CI the core configuration (signoff/iw_core.toml) also found no
+DRC error and an LVS match on the drawn core.
+
+The model, logic and flow rows stand in signoff/pending until their benches exist. They have
+not run, and no figure is given for them.
+
+## Pin impedance against frequency
+
+![Re(Zpin) and Im(Zpin) from 1 to 10 MHz with 30 pF at the three corners](zpin_corners.png)
+
+Made by `make doc/zpin_corners.png` (benches/sweeps/zpin_curve.sp, then doc/plot_zpin.tcl), on
+the extracted core at each corner with nominal devices, 30 pF and no resonator, small-signal at
+the fired operating point. At 4 MHz the curves read -627 ohm typical, -553 ohm slow and -555 ohm
+fast, as neg_res does. From 1 to 5 MHz Re(Zpin) stays between -462 and -627 ohm at every
+corner. Above that the dominant pole at G takes the pin's negative resistance away: Re(Zpin)
+crosses -300 ohm at 6.0 MHz at slow, 7.5 MHz at typical and 8.7 MHz at fast, and turns positive
+at 7.2, 8.3 and 9.4 MHz. Im(Zpin) is inductive over the whole range.
+
+## Real-number model
+
+The real-number model (envelope growth, limiting, enable and clock-ready, with real-crystal
+start-up) has not been built or run yet. Its envelope against the transistors and its start-up
+projection for a real-Q crystal are not available, and nor is the release margin with a real
+crystal.
 
 ## Layout
 
 The core is drawn by one Magic script a cell (layout/), and layout/iw_core.tcl places the four
 cells in a row and wires them over a channel of metal3 tracks above them, with the core's ports
-on those tracks at its left edge. The core measures about 659 x 240 um; the start-up control
-(221 x 197 um) sets its height. It has no DRC error in Magic's full rules and the kit's KLayout
-deck, and matches its schematic in LVS (`signoff run signoff/iw_core.toml`).
+on those tracks at its left edge. The core measures about 659 x 240 um, and the start-up control
+(221 x 197 um) sets its height.
 
 ![The drawn core: bias, start-up control, limiter and amplifier, left to right](iw_core_layout.png)
+
+The plot is made by `make doc/iw_core_layout.png` with doc/plot_layout.py (KLayout).
 
 Matching: the limiter pair is a common centroid of two halves each with dummies, R1 and its twin
 are interleaved in one array, the tail units sit in one row around the IPTAT diode, the I3 sink
@@ -109,8 +190,9 @@ Magic's extraction counts the metal4-over-metal3 overlap inside each MIM array o
 device itself, about 4.4% of its capacitance. We read that as an artefact of the extraction: it
 makes the extracted Re(Zpin) slightly pessimistic and the extracted kick slightly optimistic.
 
-## Not yet done
+## Open items
 
-signoff/pending lists every open item with its reason. In short: there is no real-number model,
-no logic testbench around it and no flow run for the qualifier, two of the four planted faults
-and the two whole-circuit sweeps are still to be built.
+signoff/pending lists every open item with its reason. The real-number model and its agreement
+row, the qualifier's testbench around the model, its reset test and its flow run are not built
+yet, and nor are two of the four planted faults. The 300 uA running-current stretch row is not
+met (422 uA).
