@@ -1,9 +1,11 @@
-// The qualifier holds CLK low while the oscillator starts, then passes CLKRAW through a
-// latch clock gate. Once EN and FIRE are both high, and the reset release has been synchronised
+// The qualifier holds CLK low while the oscillator starts, then passes CLKRAW through the kit's
+// clock-gating cell. Once EN and FIRE are both high, and the reset release has been synchronised
 // on CLKRAW, it counts 32 rising CLKRAW edges and opens the gate in the next CLKRAW low phase.
 // EN or FIRE low clears the count at once, and the gate closes in the next CLKRAW low phase (at
 // once if CLKRAW is already low), so CLK never carries a runt. READY rises with the first
 // released CLK edge and falls as soon as the gate closes.
+
+`timescale 1ns / 1ps
 
 module iw_qualifier #(
     parameter int unsigned EDGES = 32
@@ -22,8 +24,7 @@ module iw_qualifier #(
     logic [WIDTH-1:0] count;
     logic             counted;
     logic             gate_enable;
-    logic             gate;
-    logic             first_edge;
+    logic             released;
 
     assign run = en & fire;
 
@@ -46,18 +47,21 @@ module iw_qualifier #(
     assign gate_enable = run & counted;
 
     // clock gate
-    always_latch begin
-        if (!clkraw) gate = gate_enable;
-    end
-
-    assign clk = clkraw & gate;
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (
+        .GATE(gate_enable),
+        .CLK (clkraw),
+        .GCLK(clk)
+    );
 
     // ready flag
-    always_ff @(posedge clkraw or negedge gate) begin
-        if (!gate) first_edge <= 1'b0;
-        else       first_edge <= 1'b1;
+    always_ff @(posedge clk or negedge run) begin
+        if (!run) released <= 1'b0;
+        else      released <= 1'b1;
     end
 
-    assign ready = gate & first_edge;
+    // The flag clears as soon as run falls, and CLK holds READY up through a high phase that is
+    // still running, so READY falls with the gate. The flag is gated on run too, so READY is
+    // known (low) from time zero, before the flag's first reset edge.
+    assign ready = (released & run) | clk;
 
 endmodule

@@ -1,4 +1,5 @@
 // d_cosim wrapper with one input and one output vector
+`timescale 1ns / 1ps
 `include "iw_qualifier.sv"
 
 module iw_qualifier_cosim (

@@ -8,8 +8,8 @@ module iw_qualifier_tb;
     localparam realtime MIN_PHASE = 50.0;
 
     logic clkraw = 1'b0;
-    logic en = 1'b0;
-    logic fire = 1'b0;
+    logic en;
+    logic fire;
     logic clk;
     logic ready;
 
@@ -132,6 +132,12 @@ module iw_qualifier_tb;
     endtask
 
     initial begin
+        // EN and FIRE come up unknown and are then driven low, so the flops see a reset edge
+        // as they would after power-up rather than racing the simulator's time zero.
+        #0.05;
+        en = 1'b0;
+        fire = 1'b0;
+
         // known outputs from the start
         #0.1;
         if (clk !== 1'b0 || ready !== 1'b0) fail("CLK or READY not low at time zero");
