@@ -93,3 +93,4 @@ clean:
 	rm -rf $(BUILD)
 
 include rtl/rules.mk
+include benches/sweeps/rules.mk

@@ -13,6 +13,8 @@ namespace eval model {
     variable bench_crystal {l 199e-6 c 7.96e-12 rs 100.0}
     variable real_crystal {l 0.199 c 7.96e-15 rs 100.0}
     variable rtl {model/iw_xo.sv rtl/iw_qualifier.sv benches/model/model_tb.sv}
+    # the kit's functional view of its clock-gating cell
+    variable cells {primitives.v sky130_fd_sc_hd.v}
 }
 
 # whitespace table of numbers after a header line; every row must hold exactly columns numbers
@@ -164,10 +166,14 @@ proc model::deck {template folder name fills} {
 # the model's wake-up in Icarus with the given tb parameters; returns what the testbench printed
 proc model::run_model {folder parameters} {
     variable rtl
-    set options {}
+    variable cells
+    if {![info exists ::env(PDK_ROOT)]} { error "PDK_ROOT unset" }
+    set library [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd verilog]
+    set options {-DFUNCTIONAL -DUNIT_DELAY=}
     dict for {name value} $parameters { lappend options -Pmodel_tb.$name=$value }
     set image [file join $folder model_tb.vvp]
-    exec iverilog -g2012 -o $image {*}$options {*}[lmap path $rtl { file normalize $path }]
+    exec iverilog -g2012 -o $image {*}$options {*}[lmap path $rtl { file normalize $path }] \
+        {*}[lmap name $cells { file join $library $name }]
     set here [pwd]
     cd $folder
     set status [catch {exec vvp -n $image} output]
