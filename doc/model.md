@@ -1,0 +1,71 @@
+# Real-number model
+
+model/iw_xo.sv models the core and the squarer with a crystal on XTAL, so that start-up with a
+real crystal, which takes milliseconds, can be projected without a transistor run. The qualifier
+is not modelled: the model's testbench (benches/model/model_tb.sv) runs the qualifier's RTL on
+the model's CLKRAW, FIRE and EN.
+
+## Equations
+
+| Part | Model | Parameter and where it comes from |
+|---|---|---|
+| Reference and bias | alive START after EN rises on a supply above 1.2 V | START: EN to supply good, sequence run |
+| Supply trip | Schmitt comparator on VDD, read as low until the reference is alive | TRIP_RISE, TRIP_FALL: slow supply sweep, trip run |
+| Hold and FIRE | FIRE rises HOLD after supply good and falls with it | HOLD: supply good to FIRE, sequence run |
+| Kick | FIRE adds KICK to the motional current | KICK = abs(sum of dV exp(-j w t)) / (w L_eff) over XTAL's step with the shunt and no crystal, sequence run |
+| Growth | dI/dt = -(Re Zpin(I) + Rs) I / 2 L_eff | Re Zpin, L_eff, f: pin AC run, at the frequency where the loop reactance w L - 1/(w C) + Im Zpin crosses zero; L_eff is half the slope of that reactance in w |
+| Limiting | Re Zpin(I) = Re Zpin - Re_limiter (1 - N(D_per_A I / knee)) | N is the describing function of an ideal symmetrical limiter ("Single-Pin" Integrated Crystal Oscillators, Section III). Re_limiter is the part of Re Zpin that comes through G, and D_per_A the swing of D - DREF per pin ampere, both from the pin AC run. knee = limit amplitude at G over the pair's small-signal gain, limiter run |
+| Squarer | CLKRAW from D - DREF = D_per_A I sin(w t), with the wide thresholds until READY and the narrow ones after | thresholds: two squarers on a slow triangle, READY low and high, sequence run |
+| Disable | EN low drops FIRE and the negative resistance at once; ENA holds the squarer for 2.5 us | fixed |
+
+The bench `model` (benches/model/model.tcl, a command bench in signoff/iriwake.toml) makes the
+block runs on the netlist that signoff simulates at its corner, runs the model in Icarus, runs
+the whole circuit's wake-up once more in ngspice, and prints err_pct with every parameter beside
+it. The agreement is taken with the bench resonator (199 uH, 7.96 pF, 100 ohm) and 30 pF.
+
+## Agreement
+
+`signoff sim` of the model bench at the typical corner, on the extracted core with the schematic
+squarer and the RTL qualifier:
+
+| Figure | Value |
+|---|---|
+| wake-up, model | 13.53 us |
+| wake-up, transistors | 13.85 us |
+| err_pct | 2.3% |
+| Re Zpin at 3.856 MHz / limiter's part | -612 ohm / -1037 ohm |
+| L_eff | 217 uH |
+| D - DREF per pin ampere | 2397 ohm |
+| limit at G / pair gain / knee | 52.8 mV / 0.531 / 99.6 mV |
+| trip rising / falling | 1.570 V / 1.467 V |
+| start / hold | 0.48 us / 4.19 us |
+| kick | 24.9 uA |
+| squarer thresholds, wide / narrow | +20.6, -20.4 mV / +6.4, -6.3 mV |
+
+The wake-up is set by the start, the hold and the count. The kick already leaves about 60 mV at
+D, three times the wide threshold, so the growth adds less than a period. The model's swing at D
+settles at 243 mV against 203 mV in the transistors (20% high). The limiter's describing function
+alone does not give all of the limiting: the amplifier's own compression at large swings is left
+out. doc/failures/model-limit-swing.md keeps the case.
+
+## Real-crystal projection
+
+The same model with the crystal that the bench resonator stands in for (199 mH, 7.96 fF, 100 ohm,
+Q about 50,000). The pin's parameters are read at that crystal's own oscillation frequency, and
+the kick scales with 1/L_eff, so it is 1000 times smaller. The model bench prints these figures
+at 30 pF in every CI run.
+
+| Figure, typical, 30 pF | Value |
+|---|---|
+| kick | 24.6 nA |
+| Re Zpin at the oscillation | -612 ohm |
+| start-up, EN to READY | 4.56 ms |
+| swing at READY over the wide rising threshold | 1.01 |
+| swing at READY over the narrow rising threshold | 3.25 |
+| drive level once settled | 0.48 uW |
+
+With a real crystal the envelope grows with a time constant of 2 L / (|Re Zpin| - Rs), about
+0.78 ms, so the 35 CLKRAW edges of the count take only 9 us of that growth. READY therefore comes
+while the swing is barely above the wide threshold (1.01 times). The narrow hysteresis that READY
+selects gives the running clock a margin of 3.2 at that moment, and the margin grows from there.
+The 5 pF shunt and the slow and fast corners of the projection are not run yet.
