@@ -69,3 +69,10 @@ With a real crystal the envelope grows with a time constant of 2 L / (|Re Zpin| 
 while the swing is barely above the wide threshold (1.01 times). The narrow hysteresis that READY
 selects gives the running clock a margin of 3.2 at that moment, and the margin grows from there.
 The 5 pF shunt and the slow and fast corners of the projection are not run yet.
+
+![D - DREF amplitude, model against transistors](model_envelope.png)
+
+The plot (doc/plot_model.tcl on the typical model-bench run above) shows half the peak-to-peak of
+D - DREF in 250 ns windows for the transistors, so the steps of D's operating point while the
+bias, reference and hold start (2 to 5 us) show as bumps, and the model's D_per_A times its
+motional current.
