@@ -68,7 +68,9 @@ the worst of ten fixed-seed samples.
 | pd_after_run_slow, project row | at most 2 uA | | 0.008 | | pd | schematic |
 | kick_caplow, project row, ss -40 C, res high, cap low | at most -40 dB | | -139 | | kick | schematic |
 
-The model, logic and flow rows are not built yet and stand in signoff/pending. The kick residual
+The qualifier's self-checking testbench around the model and its OpenROAD flow are not built
+yet, so the logic_bench and flow rows stand in signoff/pending. The real-number model
+(model/iw_xo.sv) and its agreement with the transistors are described in doc/model.md. The kick residual
 of -139 dB is the floor that the kick deck puts on a residual below 1 nV, under the solver's
 tolerance; where it reads -87 to -99 dB the pin has a residual of some microvolts. CLK runs below
 4 MHz because the Q 50 bench resonator is pulled much further by the pin's reactance than a real
@@ -79,13 +81,15 @@ The open items, with their reasons, are in signoff/pending, which `make test` pr
 
 | Command | What it does |
 |---|---|
-| `make wake` | builds everything and runs the whole circuit from enable at the typical corner, then plots XTAL, D and CLK to doc/wake_typical.png (needs gnuplot) |
+| `make wake` | builds everything and runs the whole circuit from enable at the typical corner, then plots XTAL, D, CLK and READY to doc/wake_typical.png (needs gnuplot) |
 | `make test` | what CI runs: builds everything from source, runs the unit tests and the qualifier self-check, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
 Both commands first install the Debian packages that are missing (scripts/setup.sh, as root).
 Other targets: `make layout` draws the core, `make doc/iw_core_layout.png` plots it, and
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
-(outside CI, recorded in doc/crossings.md).
+(outside CI, recorded in doc/crossings.md). `make sweep-enable-gap` and `make sweep-disable-phase`
+run the whole circuit over EN-low gaps from 50 ns to 10 us and over 16 EN-fall phases of one
+clock period (outside CI, recorded in doc/sweeps.md).
 
 The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice,
 xschem, Magic, Netgen, KLayout (for the layout plot), Verilator, Icarus Verilog and Tcl. Only a run whose last line reads SIGNOFF PASS is signed
@@ -99,6 +103,7 @@ off. SIGNOFF OPEN means every failure is on the pending list, and it is not a si
 | layout | one Magic script for each core cell, and iw_core.tcl, which places and wires them |
 | spice | iw_core, iriwake, the qualifier's SPICE view and the bench resonator model |
 | rtl | iw_qualifier.sv and its d_cosim wrapper |
+| model | iw_xo.sv, the real-number model of the core and squarer with a crystal |
 | benches | the sign-off decks, their measurement script and block testbenches |
 | signoff | configurations, the locked limits (an equal copy) and the pending list |
 | tests | unit tests of the measurement scripts, and the planted faults (tests/faults) |
