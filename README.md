@@ -31,7 +31,7 @@ findings and what covers them.
 
 ## Results
 
-Each figure is from `signoff run` as `make test` ran it in CI on a clean clone of this revision
+Each figure is from `signoff run` as `make test` ran it in CI on a clean clone (the model, reset and neg_res_caplow rows from the run of the model's revision, the others from the earlier run of this table)
 (`make test` took 1724 s on 8 cores). The limit is the specification's, or the project's where
 the row is the project's own. In the netlist column, "extracted" means the core's extracted
 layout (capacitance only) with the squarer and the qualifier as schematic and RTL, and
@@ -60,6 +60,8 @@ the worst of ten fixed-seed samples.
 | function_mismatch | 3.7 to 4.1 MHz | 3.891 to 3.903 | 3.873 to 3.889 | 3.909 to 3.919 | wake | extracted |
 | glitch_free, narrowest CLK phase | at least 50 ns | 119.3 | 115.5 | 125.0 | wake | extracted |
 | glitch_free_mismatch | at least 50 ns | 116.2 | 109.0 | 120.5 | wake | extracted |
+| model_agree, model against transistor wake-up, 30 pF | at most 15% | 2.3 | 5.0 | 2.5 | model | extracted |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | reset | RTL, Icarus |
 | duty (stretch), ten mismatch samples | 45 to 55% | 46.6 to 49.2 | | | duty | extracted |
 | run_current_low (stretch) | at most 300 uA | 422 (unmet) | | | wake | extracted |
 | core_neg_res, the core alone (signoff/iw_core.toml) | at most -300 ohm | -632 | -558 | -555 | core_zpin | extracted |
@@ -67,6 +69,7 @@ the worst of ten fixed-seed samples.
 | ramp_difference_cold, project row, -40 C | at most 2 us | tt: 0.75 (1.62 V), 0.69 (1.98 V) | ss 1.98 V: 0.80 | ff: 0.65 (1.62 V), 0.84 (1.98 V) | ramp | schematic |
 | pd_after_run_slow, project row | at most 2 uA | | 0.008 | | pd | schematic |
 | kick_caplow, project row, ss -40 C, res high, cap low | at most -40 dB | | -139 | | kick | schematic |
+| neg_res_caplow, project row, same corner | at most -300 ohm | | -674 | | zpin | schematic |
 
 The qualifier's self-checking testbench around the model and its OpenROAD flow are not built
 yet, so the logic_bench and flow rows stand in signoff/pending. The real-number model

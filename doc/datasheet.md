@@ -18,7 +18,7 @@ qualifier as RTL, unless a row says otherwise.
 | VDD | supply | 1.62 to 1.98 V | one supply for the core, the squarer and the qualifier |
 | VSS | supply | 0 V | crystal return |
 | XTAL | analog | 0.63 V DC when fired (0.52 V at slow, 0.76 V at fast) | crystal to VSS with 5 to 30 pF of shunt; pulled to VSS in power-down |
-| EN | input | CMOS, VDD levels | asserted high; low is power-down |
+| EN | input | CMOS, VDD levels | asserted high; low is power-down; hold low for at least 0.5 us for a full restart |
 | IREF | input | 10 uA sourced into the pin | opened in power-down, so the host's source sits at its compliance |
 | CLK | output | CMOS, VDD levels, from a kit buffer (buf_2) | low until released; about 3.9 MHz on the bench resonator |
 | READY | output | CMOS, VDD levels, from a kit buffer (buf_2) | asserted with the first released CLK edge |
@@ -74,15 +74,19 @@ qualifier closes its gate.
 | 4 | the envelope grows and the squarer starts toggling | |
 | 5 | the qualifier counts 35 CLKRAW edges (2 to release its reset, then 32) and releases CLK with READY | |
 
-At the typical corner FIRE rises 4.67 us after EN and READY 13.85 us after EN (wake bench,
-extracted). Because the gate closes only while CLKRAW is low, READY falls between 1.1 and 120 ns
-after EN (0 to 0.47 of a clock period, depending on the clock phase), and the last CLK pulse keeps
-its full width. A re-enable waits for a new FIRE and a new count of 35 edges. It takes 12.6 to
-12.7 us after an EN low of 0.2 to 1 us, while ENA is still high, and 13.4 us after 3 or 10 us,
-when the bias and reference start again. An EN low of 50 ns does not clear the hold: FIRE
-returns 4 ns after EN, the count still restarts, and READY follows 8.9 us after the re-enable.
-The enable-gap and disable-phase sweeps behind these figures are recorded in doc/sweeps.md,
-with the slow corner.
+At the typical corner FIRE rises 4.67 us after EN and READY 13.85 us after EN (wake bench and
+enable-gap sweep, extracted core). The figures that follow come from the enable-gap and
+disable-phase sweeps at the typical and slow corners, on the extracted core with the circuits of
+revision 3647d9b, and are recorded in "Whole-circuit sweeps of the enable".
+
+Because the gate closes only while CLKRAW is low, READY falls 1.1 to 120 ns after EN (0 to 0.47
+of a clock period, depending on the clock phase), and the last CLK pulse keeps its width to
+within 2.1 ns. A re-enable waits for a new FIRE and a new count of 35 edges. At typical it takes
+12.6 to 12.7 us after an EN low of 0.2 to 1 us, while ENA is still high, and 13.4 us after 3 or
+10 us, when the bias and reference start again (slow: 12.5 to 14.8 us). An EN low shorter than
+about 200 ns (500 ns at slow) does not clear the hold fully. After 50 ns FIRE returns 4 ns after
+EN, the count still restarts, and READY follows 8.9 us after the re-enable. EN should therefore
+be held low for at least 0.5 us.
 
 ![XTAL, D, CLK and READY from enable at the typical corner](wake_typical.png)
 
@@ -126,9 +130,9 @@ reports no other. Typ is the typical corner.
 | function_mismatch | the same, ten samples (both ends) | 3.7 to 4.1 MHz | 3.873 | 3.891 to 3.903 | 3.919 | extracted |
 | glitch_free | narrowest CLK phase from enable to the end of the run | at least 50 ns | 115.5 | 119.3 | 125.0 | extracted |
 | glitch_free_mismatch | the same, ten samples | at least 50 ns | 109.0 | 116.2 | 120.5 | extracted |
-| model_agree | the model's wake-up error against the transistors | at most 15% | not yet run | | | model |
+| model_agree | the model's wake-up error against the transistors | at most 15% | 2.3 (typical) | 5.0 (slow) | 2.5 (fast) | model against extracted core, CI run of the model's revision |
 | logic_bench | failed checks of the qualifier's testbench around the model | 0 | not yet run | | | RTL |
-| logic_reset | unknown outputs after reset, Icarus | 0 | not yet run | | | RTL |
+| logic_reset | unknown outputs after reset, Icarus | 0 | 0 | | | RTL, CI run of the model's revision |
 | flow_violations | routing, DRC and antenna violations of the qualifier | 0 | not yet run | | | routed |
 | flow_setup_slow | worst setup slack, slow, 5% derate | at least 0 ns | not yet run | | | routed |
 | flow_hold_slow | worst hold slack, slow, 5% derate | at least 0 ns | not yet run | | | routed |

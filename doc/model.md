@@ -42,6 +42,9 @@ squarer and the RTL qualifier:
 | kick | 24.9 uA |
 | squarer thresholds, wide / narrow | +20.6, -20.4 mV / +6.4, -6.3 mV |
 
+In the CI run of this revision (`make test` on a clean clone) err_pct was 2.3% at typical, 5.0%
+at slow (model 14.20 us, transistors 14.95 us) and 2.5% at fast (12.61 us, 12.93 us).
+
 The wake-up is set by the start, the hold and the count. The kick already leaves about 60 mV at
 D, three times the wide threshold, so the growth adds less than a period. The model's swing at D
 settles at 243 mV against 203 mV in the transistors (20% high). The limiter's describing function
@@ -68,7 +71,9 @@ With a real crystal the envelope grows with a time constant of 2 L / (|Re Zpin| 
 0.78 ms, so the 35 CLKRAW edges of the count take only 9 us of that growth. READY therefore comes
 while the swing is barely above the wide threshold (1.01 times). The narrow hysteresis that READY
 selects gives the running clock a margin of 3.2 at that moment, and the margin grows from there.
-The 5 pF shunt and the slow and fast corners of the projection are not run yet.
+The same CI run gave a start-up of 5.81 ms at slow and 4.95 ms at fast, with a swing at READY of
+1.01 times the wide threshold at both and 2.72 and 3.78 times the narrow one. The 5 pF shunt is
+not run yet.
 
 ![D - DREF amplitude, model against transistors](model_envelope.png)
 
