@@ -79,10 +79,11 @@ extracted). Because the gate closes only while CLKRAW is low, READY falls betwee
 after EN (0 to 0.47 of a clock period, depending on the clock phase), and the last CLK pulse keeps
 its full width. A re-enable waits for a new FIRE and a new count of 35 edges. It takes 12.6 to
 12.7 us after an EN low of 0.2 to 1 us, while ENA is still high, and 13.4 us after 3 or 10 us,
-when the bias and reference start again. An EN low of 50 ns does not clear the hold: FIRE
-returns 4 ns after EN, the count still restarts, and READY follows 8.9 us after the re-enable.
-The enable-gap and disable-phase sweeps behind these figures are recorded in doc/sweeps.md,
-with the slow corner.
+when the bias and reference start again. An EN low shorter than about 200 ns (500 ns at slow)
+does not clear the hold fully. After 50 ns FIRE returns 4 ns after EN, the count still restarts,
+and READY follows 8.9 us after the re-enable, so EN should be held low for at least 0.5 us.
+The enable-gap and disable-phase sweeps behind these figures, with their slow-corner runs, are
+recorded in "Whole-circuit sweeps of the enable".
 
 ![XTAL, D, CLK and READY from enable at the typical corner](wake_typical.png)
 

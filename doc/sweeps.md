@@ -38,15 +38,16 @@ and rises again after the gap. The run ends 25.2 us after the re-enable, so that
 
 ### Typical corner
 
-Run with `make sweep-enable-gap-typical` (tt, 1.8 V, 27 C) on this branch's first sweep commit,
-whose circuits are those of the CI run on revision 3647d9b. The 100 ns point was run later on its
-own with `signoff sim benches/sweeps/sweeps.toml gap --corner typical --at gap=100n`. The first
-enable gave READY after 13.85 us, one FIRE edge, in every run.
+Run with `make sweep-enable-gap-typical` (tt, 1.8 V, 27 C) with the benches of commit 1e4b9c2,
+whose circuits are those of the CI run on revision 3647d9b. The 100 ns point was run afterwards on
+its own (`signoff sim benches/sweeps/sweeps.toml gap --corner typical --at gap=100n`), and the
+re-fire figure was added to the measurement later and taken from the same runs' tables. The first
+enable gave READY after 13.85 us, with one FIRE edge, in every run.
 
 | Gap | READY fall (ns) | READY fall (periods) | CLK faults | Narrowest CLK phase (ns) | FIRE edges | Re-fire (us) | Recount | Wake-up (us) |
 |---|---|---|---|---|---|---|---|---|
 | 50 ns | 101.6 | 0.40 | 0 | 121.4 | 1 | 0.004 | 35 | 8.91 |
-| 100 ns | @T100@ |
+| 100 ns | 96.1 | 0.37 | 0 | 119.5 | 1 | 2.74 | 35 | 11.89 |
 | 200 ns | 96.1 | 0.37 | 0 | 119.5 | 1 | 3.70 | 35 | 12.61 |
 | 500 ns | 96.1 | 0.37 | 0 | 119.5 | 1 | 3.74 | 35 | 12.69 |
 | 1 us | 96.1 | 0.37 | 0 | 119.5 | 1 | 3.74 | 35 | 12.71 |
@@ -55,25 +56,44 @@ enable gave READY after 13.85 us, one FIRE edge, in every run.
 
 Every figure met its bar. The delayed enable ENA falls 2.65 us after EN, so a gap of 1 us or less
 finds the bias and the reference still running and the hold takes 3.7 us, while after 3 or 10 us
-they restart first and the hold ends 4.2 us after the re-enable.
+they restart first and the hold ends 4.2 us after the re-enable. Gaps of 50 and 100 ns leave the
+hold short (see below).
 
 ### Slow corner
 
 Run with `make sweep-enable-gap-slow` (ss, 1.62 V, -40 C, resistors and capacitors high) on the
 same circuits.
 
-@SLOW_GAP@
+Run with `make sweep-enable-gap-slow` (all seven gaps) with the same benches and circuits, the
+re-fire figure taken afterwards as at typical. The first enable gave READY after 14.95 us, with one
+FIRE edge, in every run. The disable at 21.03 us falls in a CLKRAW low phase at this corner, so
+READY falls at once.
 
-### A 50 ns gap leaves the hold uncleared
+| Gap | READY fall (ns) | READY fall (periods) | CLK faults | Narrowest CLK phase (ns) | FIRE edges | Re-fire (us) | Recount | Wake-up (us) |
+|---|---|---|---|---|---|---|---|---|
+| 50 ns | 1.25 | 0.005 | 0 | 115.5 | 1 | 0.006 | 35 | 8.79 |
+| 100 ns | 1.25 | 0.005 | 0 | 115.5 | 1 | 0.006 | 35 | 8.99 |
+| 200 ns | 1.25 | 0.005 | 0 | 115.5 | 1 | 3.27 | 35 | 12.48 |
+| 500 ns | 1.25 | 0.005 | 0 | 115.5 | 1 | 4.05 | 35 | 13.12 |
+| 1 us | 1.25 | 0.005 | 0 | 115.5 | 1 | 4.05 | 35 | 13.13 |
+| 3 us | 1.25 | 0.005 | 0 | 115.5 | 1 | 4.50 | 35 | 14.51 |
+| 10 us | 1.25 | 0.005 | 0 | 115.5 | 1 | 5.04 | 35 | 14.83 |
 
-With a 50 ns gap FIRE falls 3.5 ns after EN and rises again 4 ns after the re-enable, so the
-re-enable skips the 3 us hold and fires the tail again while the crystal is still running. The
-qualifier's count does restart (EN and FIRE reset it), so READY returns a full 35 CLKRAW edges
-later and no CLK phase is short. Every bar of the sweep is met, but the sequence differs from the
-one the design intends, in which any EN low clears the hold. Reading iw_startup's schematic, the
-hold node is restored to VDD through one W = 1 um, L = 0.5 um pfet, which cannot recharge the hold
-MIM in 50 ns. The hold node itself was not probed in these runs. The note
-doc/failures/iw_startup-short-gap-hold.md keeps the case.
+Every figure met its bar. ENA falls 2.96 us after EN at this corner. A full hold with ENA still
+high takes 4.05 us here, and 200 ns of EN low leaves it at 3.27 us.
+
+### A short gap leaves the hold uncleared
+
+With a gap of 50 ns (and 100 ns at slow) FIRE falls 3.5 to 5 ns after EN and rises again 4 to
+6 ns after the re-enable, so the re-enable skips the hold and fires the tail again while the
+crystal is still running. A 100 ns gap at typical and a 200 ns gap at slow shorten the hold to
+2.74 and 3.27 us, against a full 3.70 and 4.05 us. The qualifier's count does restart (EN and
+FIRE reset it), so READY returns a full 35 CLKRAW edges after the new FIRE and no CLK phase is
+short. Every bar of the sweep is met, but the sequence differs from the one the design intends,
+in which any EN low clears the hold. Reading iw_startup's schematic, the hold node is restored to
+VDD through one pfet of W = 1 um and L = 0.5 um, which takes some hundreds of nanoseconds to
+recharge the hold MIM. The hold node itself was not probed in these runs. The failure note
+"iw_startup: a short EN low does not clear the hold" keeps the case.
 
 ## Disable phase
 
