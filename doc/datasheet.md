@@ -18,7 +18,7 @@ qualifier as RTL, unless a row says otherwise.
 | VDD | supply | 1.62 to 1.98 V | one supply for the core, the squarer and the qualifier |
 | VSS | supply | 0 V | crystal return |
 | XTAL | analog | 0.63 V DC when fired (0.52 V at slow, 0.76 V at fast) | crystal to VSS with 5 to 30 pF of shunt; pulled to VSS in power-down |
-| EN | input | CMOS, VDD levels | asserted high; low is power-down |
+| EN | input | CMOS, VDD levels | asserted high; low is power-down; hold low for at least 0.5 us for a full restart |
 | IREF | input | 10 uA sourced into the pin | opened in power-down, so the host's source sits at its compliance |
 | CLK | output | CMOS, VDD levels, from a kit buffer (buf_2) | low until released; about 3.9 MHz on the bench resonator |
 | READY | output | CMOS, VDD levels, from a kit buffer (buf_2) | asserted with the first released CLK edge |

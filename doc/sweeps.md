@@ -133,10 +133,36 @@ Run with `make sweep-disable-phase-typical` on the same circuits. The lock run f
 Every point met its bars. An EN fall in a CLKRAW high phase (k = 0 to 7) closes the gate at
 CLKRAW's next fall, so READY and the last CLK pulse end together and the pulse keeps its full
 width. In a low phase (k = 8 to 15) the gate closes about 1.1 ns after EN falls. The narrowest
-CLK phase in these runs is an ordinary high phase of the running clock, 119.3 to 121.4 ns.
+CLK phase is that of the running clock, 121.4 ns, except for a fall early in a high phase
+(k = 0 to 5), where the last CLK pulse comes out up to 2.1 ns narrower (119.3 ns). That pulse is
+the CLKRAW pulse during which FIRE falls and the tail starts to ramp down, which we take to be
+the cause; it was not probed further.
 
 ### Slow corner
 
-Run with `make sweep-disable-phase-slow` on the same circuits.
+Run with `make sweep-disable-phase-slow` with the same benches and circuits. The lock run found
+the edge at 20.324 us and a period of 257.74 ns.
 
-@SLOW_PHASE@
+| k | EN fall (us) | Measured phase (16ths) | READY fall (ns) | READY fall (periods) | CLK faults | Narrowest CLK phase (ns) |
+|---|---|---|---|---|---|---|
+| 0 | 20.3243 | 0.035 | 114.8 | 0.445 | 0 | 113.8 |
+| 1 | 20.3404 | 1.035 | 98.9 | 0.384 | 0 | 114.0 |
+| 2 | 20.3565 | 2.035 | 83.0 | 0.322 | 0 | 114.3 |
+| 3 | 20.3726 | 3.035 | 67.3 | 0.261 | 0 | 114.6 |
+| 4 | 20.3887 | 4.035 | 51.9 | 0.201 | 0 | 115.4 |
+| 5 | 20.4048 | 5.035 | 37.6 | 0.146 | 0 | 115.5 |
+| 6 | 20.4209 | 6.035 | 24.0 | 0.093 | 0 | 115.5 |
+| 7 | 20.4370 | 7.035 | 5.91 | 0.023 | 0 | 115.5 |
+| 8 | 20.4531 | 8.035 | 1.31 | 0.005 | 0 | 115.5 |
+| 9 | 20.4692 | 9.035 | 1.33 | 0.005 | 0 | 115.5 |
+| 10 | 20.4853 | 10.035 | 1.24 | 0.005 | 0 | 115.5 |
+| 11 | 20.5014 | 11.035 | 1.28 | 0.005 | 0 | 115.5 |
+| 12 | 20.5176 | 12.035 | 1.31 | 0.005 | 0 | 115.5 |
+| 13 | 20.5337 | 13.035 | 1.22 | 0.005 | 0 | 115.5 |
+| 14 | 20.5498 | 14.035 | 1.35 | 0.005 | 0 | 115.5 |
+| 15 | 20.5659 | 15.035 | 1.22 | 0.005 | 0 | 115.5 |
+
+Every point met its bars. The pattern is that of the typical corner, with the gate closing 1.2 to
+1.4 ns after EN in a low phase. The last CLK pulse narrows in the same way, to 113.8 ns for a fall
+just after a CLKRAW rise (k = 0 to 4), against the running clock's 115.5 ns.
+
