@@ -252,6 +252,19 @@ test main-no-table "a run that wrote no table fails" -body {
     sweeps::main [list gap [file join $folder empty]]
 } -cleanup {unset -nocomplain ::env(SIGNOFF_VDD)} -returnCodes error -match glob -result "no table*"
 
+test main-garbled "a run whose table holds a garbled value fails" -body {
+    set ::env(SIGNOFF_VDD) 1.8
+    set bad [file join $folder garbled]
+    file mkdir $bad
+    set handle [open [file join $bad phase.txt] w]
+    puts $handle "time en ena ready clk clkraw"
+    puts $handle "0 0 0 0 0 0"
+    puts $handle "1e-9 1.8 1.8 nan 0 0"
+    puts $handle "2e-9 1.8 1.8 0 0 0"
+    close $handle
+    sweeps::main [list phase $bad]
+} -cleanup {unset -nocomplain ::env(SIGNOFF_VDD)} -returnCodes error -match glob -result "*not a number*"
+
 test main-points-missing "points from a lock run that wrote no table fail" -body {
     sweeps::main [list points [file join $folder none.txt] 1.8]
 } -returnCodes error -match glob -result "no table*"

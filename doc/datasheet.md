@@ -76,7 +76,8 @@ qualifier closes its gate.
 
 At the typical corner FIRE rises 4.67 us after EN and READY 13.85 us after EN (wake bench,
 extracted). Because the gate closes only while CLKRAW is low, READY falls between 1.1 and 120 ns
-after EN (0 to 0.47 of a clock period, depending on the clock phase), and the last CLK pulse keeps
+after EN at the typical and slow corners (0 to 0.47 of a clock period, depending on the clock
+phase), and the last CLK pulse keeps
 its full width. A re-enable waits for a new FIRE and a new count of 35 edges. It takes 12.6 to
 12.7 us after an EN low of 0.2 to 1 us, while ENA is still high, and 13.4 us after 3 or 10 us,
 when the bias and reference start again. An EN low shorter than about 200 ns (500 ns at slow)
