@@ -25,7 +25,8 @@ proc measure::read_table {path} {
             error "table $path line $number has [llength $values] fields for [llength $names] names"
         }
         foreach name $names value $values {
-            if {![string is double -strict $value]} {
+            # Tcl takes nan and inf as doubles, and a comparison with nan is quietly false
+            if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
                 error "table $path line $number: '$value' is not a number"
             }
             dict lappend columns $name $value

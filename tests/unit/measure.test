@@ -211,6 +211,12 @@ test read-garbled "a garbled line fails" -body {
     measure::read_table [write_table bad.txt "time clk" {{0 0} {1e-9 abc} {2e-9 1.8}}]
 } -returnCodes error -match glob -result "*not a number*"
 
+test read-nan "a nan or inf from the simulator fails" -body {
+    list [catch {measure::read_table [write_table nan.txt "time clk" {{0 0} {1e-9 nan} {2e-9 1.8}}]} a] \
+        [catch {measure::read_table [write_table inf.txt "time clk" {{0 0} {1e-9 -inf} {2e-9 1.8}}]} b] \
+        [string match "*not a number*" $a] [string match "*not a number*" $b]
+} -result {1 1 1 1}
+
 test read-short "a short line fails" -body {
     measure::read_table [write_table short.txt "time clk" {{0 0} {1e-9} {2e-9 1.8}}]
 } -returnCodes error -match glob -result "*fields*"

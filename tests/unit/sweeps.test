@@ -260,7 +260,7 @@ test main-garbled "a run whose table holds a garbled value fails" -body {
     puts $handle "time en ena ready clk clkraw"
     puts $handle "0 0 0 0 0 0"
     puts $handle "1e-9 1.8 1.8 nan 0 0"
-    puts $handle "2e-9 1.8 1.8 0 0 0"
+    puts $handle "2e-9 0 1.8 0 0 0"
     close $handle
     sweeps::main [list phase $bad]
 } -cleanup {unset -nocomplain ::env(SIGNOFF_VDD)} -returnCodes error -match glob -result "*not a number*"
