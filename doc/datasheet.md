@@ -74,17 +74,19 @@ qualifier closes its gate.
 | 4 | the envelope grows and the squarer starts toggling | |
 | 5 | the qualifier counts 35 CLKRAW edges (2 to release its reset, then 32) and releases CLK with READY | |
 
-At the typical corner FIRE rises 4.67 us after EN and READY 13.85 us after EN (wake bench,
-extracted). Because the gate closes only while CLKRAW is low, READY falls between 1.1 and 120 ns
-after EN at the typical and slow corners (0 to 0.47 of a clock period, depending on the clock
-phase), and the last CLK pulse keeps
-its full width. A re-enable waits for a new FIRE and a new count of 35 edges. It takes 12.6 to
-12.7 us after an EN low of 0.2 to 1 us, while ENA is still high, and 13.4 us after 3 or 10 us,
-when the bias and reference start again. An EN low shorter than about 200 ns (500 ns at slow)
-does not clear the hold fully. After 50 ns FIRE returns 4 ns after EN, the count still restarts,
-and READY follows 8.9 us after the re-enable, so EN should be held low for at least 0.5 us.
-The enable-gap and disable-phase sweeps behind these figures, with their slow-corner runs, are
-recorded in "Whole-circuit sweeps of the enable".
+At the typical corner FIRE rises 4.67 us after EN and READY 13.85 us after EN (wake bench and
+enable-gap sweep, extracted core). The figures that follow come from the enable-gap and
+disable-phase sweeps at the typical and slow corners, on the extracted core with the circuits of
+revision 3647d9b, and are recorded in "Whole-circuit sweeps of the enable".
+
+Because the gate closes only while CLKRAW is low, READY falls 1.1 to 120 ns after EN (0 to 0.47
+of a clock period, depending on the clock phase), and the last CLK pulse keeps its width to
+within 2.1 ns. A re-enable waits for a new FIRE and a new count of 35 edges. At typical it takes
+12.6 to 12.7 us after an EN low of 0.2 to 1 us, while ENA is still high, and 13.4 us after 3 or
+10 us, when the bias and reference start again (slow: 12.5 to 14.8 us). An EN low shorter than
+about 200 ns (500 ns at slow) does not clear the hold fully. After 50 ns FIRE returns 4 ns after
+EN, the count still restarts, and READY follows 8.9 us after the re-enable. EN should therefore
+be held low for at least 0.5 us.
 
 ![XTAL, D, CLK and READY from enable at the typical corner](wake_typical.png)
 
