@@ -94,4 +94,23 @@ test reset-broken-source {a source that does not compile: an error} -body {
     }
 } -returnCodes error -match glob -result {iverilog failed*}
 
+# The logic bench on a copy of the RTL that releases one edge late: every wake-up fails.
+test logic-late-release {a release one CLKRAW edge late is counted} -body {
+    set folder [makeDirectory logic_late]
+    set handle [open [file join $root rtl iw_qualifier.sv]]
+    set text [read $handle]
+    close $handle
+    set late [string map [list "(count == WIDTH'(EDGES))" "(count == WIDTH'(EDGES + 1))"] $text]
+    if {$late eq $text} { error "the count comparison was not found" }
+    set copy [makeFile $late iw_qualifier.sv $folder]
+    set here [pwd]
+    cd $root
+    try {
+        lassign [icarus::run logic -rtl [list $copy] -out $folder] figure value rest
+    } finally {
+        cd $here
+    }
+    list $figure [expr {$value > 0}] [regexp {CLK still held on CLKRAW rise 35 after EN and FIRE} $rest]
+} -result {failures 1 1}
+
 cleanupTests
