@@ -1,0 +1,90 @@
+# Qualifier
+
+The qualifier (rtl/iw_qualifier.sv) keeps CLK low while the oscillator starts and then passes
+CLKRAW through the kit's clock-gating cell, sky130_fd_sc_hd__dlclkp_1, which is instantiated in
+the RTL. Once EN and FIRE are both high, their release is synchronised on CLKRAW by two flops, and
+32 rising CLKRAW edges are counted. The gate enable then goes high in the CLKRAW low phase, and
+the cell's latch passes it, so CLK rises with the 35th CLKRAW rise after EN and FIRE. EN or FIRE
+low clears the count at once, and the gate closes in the next CLKRAW low phase, or at once when
+CLKRAW is already low. A CLK phase is therefore always a whole CLKRAW phase.
+
+READY is a flag set by the first rising edge of CLK and cleared by EN or FIRE low, ORed with CLK.
+It rises with the first released CLK edge. When EN or FIRE falls in a CLKRAW high phase, CLK
+holds READY up until CLKRAW falls, so READY falls together with the gate and never while CLK is
+still high.
+
+| Port | Direction | Notes |
+|---|---|---|
+| CLKRAW | in | the squarer's output, about 3.9 MHz, low while the squarer is off |
+| EN | in | the macro's enable, asynchronous to CLKRAW |
+| FIRE | in | from the start-up control, asynchronous to CLKRAW |
+| CLK | out | CLKRAW through the clock gate, low until released |
+| READY | out | high from the first released CLK edge until the gate closes |
+
+The design has 9 flops (2 for the synchroniser, 6 for the count and 1 for the READY flag) and the
+clock gate, which is its only latch. In simulation the cell is the kit's own functional Verilog
+view (primitives.v and sky130_fd_sc_hd.v, compiled with FUNCTIONAL defined), in Icarus and in
+Verilator for d_cosim.
+
+## Verification
+
+Each figure below is from `signoff sim` of the bench on this revision's RTL (Icarus 13.0, the
+model at its typical parameters).
+
+| Bench | What it runs | Result |
+|---|---|---|
+| logic | the RTL driven by the real-number model's CLKRAW and FIRE (model/iw_xo.sv), 88 disables and glitches, each followed by a wake-up | failures = 0 |
+| reset | every flop unknown, EN and FIRE low, then a wake-up, a disable and a second wake-up; outputs sampled every 10 ns and on every change | unknowns = 0 |
+| qualifier-check (make) | the block testbench with a hand-made CLKRAW, chatter before FIRE and glitchy start-up edges | failures = 0 |
+
+The logic testbench checks that CLK rises first on exactly the 35th CLKRAW rise after EN and
+FIRE, that READY rises with it and equals CLK just after every CLKRAW rise, that CLK moves only
+with a CLKRAW edge, and that no CLK phase and no READY pulse is shorter than 50 ns. The sweeps are
+the following:
+
+- EN falls at 16 points of one clock period (steps of 16 ns), and 0.1, 0.3, 1, 2 and 4 ns before and after each CLKRAW edge.
+- EN stays low for 50 ns, 100 ns, 200 ns, 500 ns, 1 us, 2 us, 5 us and 10 us, falling in a high phase and in a low phase.
+- EN and FIRE glitch low for 1, 5, 20, 60, 120 and 200 ns, in a high phase, in a low phase and across a CLKRAW rise.
+
+FIRE glitches are cut into the wire between the model and the qualifier. The planted fault
+tests/faults/qualifier_count_short.patch (one count short) gives failures = 80 on the same bench,
+with every wake-up released on the 34th edge.
+
+The whole-circuit wake bench (`signoff sim signoff/iriwake.toml wake --corner typical`, extracted
+core, RTL through d_cosim) gave t_ready_us of 13.368 and 13.847, min_pulse_ns = 119.31 and
+clk_mhz = 3.8954 with this RTL.
+
+## Layout flow
+
+flow/flow.tcl runs the kit's stock ORFS flow for sky130hd on iw_qualifier out of tree, to the
+final views and KLayout DRC, and then reads the worst setup and hold slack at each corner from
+6_final.odb, 6_final.sdc and 6_final.spef in OpenROAD. The slow corner is ss at 100 C and 1.60 V
+and the fast corner ff at -40 C and 1.95 V (the kit's Liberty files nearest the specification's
+ends), both with a 5% derate. The script fails when the clock gate is not the one dlclkp_1 or
+when any other latch is in the final netlist.
+
+| Constraint | Value |
+|---|---|
+| CLKRAW | 250 ns period (4 MHz), 0.5 ns edges, propagated |
+| EN, FIRE | 50 ns input delay (a fifth of the period), setup and recovery only |
+| CLK, READY | 50 ns output delay, 0.1 pF load |
+| transition | 1.0 ns at most |
+| derate | 0.95 early, 1.05 late |
+
+EN and FIRE are not related to CLKRAW. Their release is synchronised, and they reach the clock
+gate through its latch in the low phase, so hold and removal from them are not timed. Note that
+an EN or FIRE edge within the latch's setup window of a CLKRAW rise is still a metastability
+hazard for the gate, which no timing check can cover.
+
+`signoff sim` of the flow bench on this revision (61 cells, 748 um2 on a 60 x 60 um die, about
+70 s on two threads) gave the following.
+
+| Figure | Slow | Fast |
+|---|---|---|
+| worst setup slack | 72.763 ns | 74.136 ns |
+| worst hold slack | 0.646 ns | 0.194 ns |
+
+Routing, antenna and DRC violations were 0, 0 and 0 (violations = 0), and no slew or load
+limit was broken at either corner. The worst setup path is READY to the host, launched by the
+CLKRAW fall through the clock gate. The worst hold path is the synchroniser's second flop at
+the fast corner.
