@@ -56,7 +56,7 @@ the resistor corners and the pin stays stable with 30 pF and no crystal.
 | iw_limiter | VDD VSS D DREF G FIRE IPTAT EN NB | weak-inversion pair (W/L 600, two halves each in a common centroid), R1 near 1 kohm and its twin, RLS, Cc of 5.5 pF, tail of ten IPTAT units steered by FIRE | 100 uA at 27 C |
 | iw_startup | VDD VSS EN NB FIRE IPTAT ENA | 1:8 pnp ΔVbe reference with a static start-up path; a comparator of the divided supply against the reference's bandgap node, qualified by the reference's balance (rising trip 1.51 to 1.59 V); 3 us hold, FIRE driver, enable delay | 14 uA plus IPTAT |
 | iw_squarer | VDD VSS D DREF EN NB READY CLKRAW | nfet-input comparator, hysteresis about 40 mV until READY and 10 mV after, CLKRAW low when off | 20 uA |
-| iw_qualifier | CLKRAW EN FIRE CLK READY | SystemVerilog; counts 32 CLKRAW edges after FIRE, then opens a latch clock gate | kit cells only |
+| iw_qualifier | CLKRAW EN FIRE CLK READY | SystemVerilog; counts 32 CLKRAW edges after FIRE, then opens the kit's clock-gating cell (dlclkp_1) | kit cells only |
 
 The currents are design values. The measured total is 422 uA at typical (see Performance).
 
