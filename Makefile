@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export HOME ?= /tmp
 
-.PHONY: setup all netlists cosim layout test unit signoff wake pending crossings clean
+.PHONY: setup all netlists cosim layout test unit signoff wake pending crossings projection clean
 
 all: netlists cosim layout
 
@@ -89,8 +89,16 @@ crossings: all
 	signoff sim benches/crossings/crossings.toml zpin kick trip refstart refloop squarer \
 	    --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings
 
+# the real-crystal projection at 5 and 30 pF and the three corners on the extracted core, outside CI
+# (doc/model.md); the model bench in CI runs 30 pF only
+projection: all
+	MODEL_SHUNTS="5p 30p" signoff sim signoff/iriwake.toml model --corner typical,slow,fast \
+	    --samples 0 -j 3 --out $(BUILD)/projection
+	tclsh doc/plot_real_crystal.tcl $(BUILD)/projection doc/real_crystal.png
+
 clean:
 	rm -rf $(BUILD)
 
 include rtl/rules.mk
 include benches/sweeps/rules.mk
+include flow/rules.mk
