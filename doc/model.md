@@ -51,33 +51,46 @@ settles at 243 mV against 203 mV in the transistors (20% high). The limiter's de
 alone does not give all of the limiting: the amplifier's own compression at large swings is left
 out. doc/failures/model-limit-swing.md keeps the case.
 
-## Real-crystal projection
-
-The same model with the crystal that the bench resonator stands in for (199 mH, 7.96 fF, 100 ohm,
-Q about 50,000). The pin's parameters are read at that crystal's own oscillation frequency, and
-the kick scales with 1/L_eff, so it is 1000 times smaller. The model bench prints these figures
-at 30 pF in every CI run.
-
-| Figure, typical, 30 pF | Value |
-|---|---|
-| kick | 24.6 nA |
-| Re Zpin at the oscillation | -612 ohm |
-| start-up, EN to READY | 4.56 ms |
-| swing at READY over the wide rising threshold | 1.01 |
-| swing at READY over the narrow rising threshold | 3.25 |
-| drive level once settled | 0.48 uW |
-
-With a real crystal the envelope grows with a time constant of 2 L / (|Re Zpin| - Rs), about
-0.78 ms, so the 35 CLKRAW edges of the count take only 9 us of that growth. READY therefore comes
-while the swing is barely above the wide threshold (1.01 times). The narrow hysteresis that READY
-selects gives the running clock a margin of 3.2 at that moment, and the margin grows from there.
-The same CI run gave a start-up of 5.81 ms at slow and 4.95 ms at fast, with a swing at READY of
-1.01 times the wide threshold at both and 2.72 and 3.78 times the narrow one. The 5 pF shunt is
-not run yet.
-
 ![D - DREF amplitude, model against transistors](model_envelope.png)
 
 The plot (doc/plot_model.tcl on the typical model-bench run above) shows half the peak-to-peak of
 D - DREF in 250 ns windows for the transistors, so the steps of D's operating point while the
 bias, reference and hold start (2 to 5 us) show as bumps, and the model's D_per_A times its
 motional current.
+
+## Real-crystal projection
+
+The same model with the crystal that the bench resonator stands in for (199 mH, 7.96 fF, 100 ohm,
+Q about 50,000). The pin's parameters are read at that crystal's own oscillation frequency, and
+the kick scales with 1/L_eff, so it is 1000 times smaller. The model bench prints these figures
+at 30 pF in every CI run, and `make projection` runs it at 5 and 30 pF at the three corners and
+plots the envelopes (doc/plot_real_crystal.tcl).
+
+The table is from `make projection` on revision 6ac7e94 (extracted core, the squarer as
+schematic). The 30 pF figures equal those of the CI run above.
+
+| Figure | Typical, 5 pF | Typical, 30 pF | Slow, 5 pF | Slow, 30 pF | Fast, 5 pF | Fast, 30 pF |
+|---|---|---|---|---|---|---|
+| Re Zpin at the oscillation (ohm) | -364 | -612 | -300 | -553 | -372 | -555 |
+| kick (nA) | 19.4 | 24.6 | 6.6 | 8.4 | 35.8 | 42.7 |
+| start-up, EN to READY (ms) | 9.58 | 4.56 | 14.24 | 5.81 | 8.83 | 4.95 |
+| swing at READY over the wide rising threshold | 1.006 | 1.011 | 1.004 | 1.010 | 1.009 | 1.014 |
+| swing at READY over the narrow rising threshold | 3.23 | 3.25 | 2.71 | 2.72 | 3.78 | 3.78 |
+| drive level once settled (uW) | 0.49 | 0.48 | 0.21 | 0.22 | 0.89 | 0.89 |
+
+With a real crystal the envelope grows with a time constant of 2 L / (|Re Zpin| - Rs), about
+0.78 ms at typical and 30 pF, so the 35 CLKRAW edges of the count take only 9 us of that growth.
+READY therefore comes while the swing is barely above the wide threshold (1.004 to 1.014 times
+at every corner and shunt). The narrow hysteresis that READY selects gives the running clock a
+margin of 2.7 to 3.8 at that moment, and the margin grows from there. Note that the model's
+limited swing is about 20% above the transistors' (see above), so the drive level is an upper
+bound.
+
+With 5 pF the negative resistance at the crystal's frequency is smaller (-300 ohm at slow against
+-553 ohm with 30 pF). The core's own pin impedance is inductive (see the Re(Zpin) curves in the
+datasheet), and a shunt capacitor across it lifts the negative resistance that the crystal sees,
+the more the nearer the two come to resonance, so 5 pF lifts it much less than 30 pF. The crystal
+still starts at every corner, with three times its motional resistance at the worst, but it takes
+up to 14.2 ms. The 300 ohm limit of the specification is set with 30 pF and is met there.
+
+![Model envelope with the real crystal, three corners, 5 and 30 pF](real_crystal.png)
