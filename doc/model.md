@@ -86,11 +86,11 @@ margin of 2.7 to 3.8 at that moment, and the margin grows from there. Note that 
 limited swing is about 20% above the transistors' (see above), so the drive level is an upper
 bound.
 
-With 5 pF the negative resistance at the crystal's frequency is smaller (-300 ohm at slow against
--553 ohm with 30 pF). The core's own pin impedance is inductive (see the Re(Zpin) curves in the
-datasheet), and a shunt capacitor across it lifts the negative resistance that the crystal sees,
-the more the nearer the two come to resonance, so 5 pF lifts it much less than 30 pF. The crystal
-still starts at every corner, with three times its motional resistance at the worst, but it takes
-up to 14.2 ms. The 300 ohm limit of the specification is set with 30 pF and is met there.
+With 5 pF the negative resistance at the crystal's frequency is smaller. At slow it is -300 ohm,
+against -553 ohm with 30 pF. The core's own pin impedance is inductive (see the Re(Zpin) curves in
+the datasheet), and a shunt capacitor across it lifts the negative resistance that the crystal
+sees, the more the nearer the two come to resonance, so 5 pF lifts it much less than 30 pF. The
+crystal still starts at every corner, with three times its motional resistance at the worst, but
+it takes up to 14.2 ms. The 300 ohm limit of the specification is set with 30 pF and is met there.
 
 ![Model envelope with the real crystal, three corners, 5 and 30 pF](real_crystal.png)
