@@ -50,8 +50,10 @@ its layout (capacitance only) unless the row says schematic.
      - The qualifier closes its latch gate only while CLKRAW is low, and the squarer and bias
        run from the delayed enable ENA, which falls 2 to 3 us after EN.
      - ``glitch_free`` on the wake bench (one EN fall inside a CLKRAW high). Met: 119.6 ns
-       typical, 115.6 slow, 124.8 fast. The qualifier's block bench swept the EN fall over a
-       whole period in 16 steps at typical (narrowest phase 124.8 ns).
+       typical, 115.6 slow, 124.8 fast. ``logic_bench`` drops EN at 16 points of a period and
+       within 4 ns of each CLKRAW edge around the model, and `make sweep-disable-phase` drops it
+       at 16 points of a period on the whole circuit (narrowest phase 119.3 ns typical and
+       113.8 ns slow, "Whole-circuit sweeps of the enable"). Met.
    * - powerdown-paths
      - serious
      - R1 and RLS held G at VDD with the limiter off, and nothing pulled XTAL to VSS.
@@ -111,23 +113,28 @@ its layout (capacitance only) unless the row says schematic.
        resets on EN and FIRE). The bias stays on through ENA, so a re-enable starts a full hold
        with the tail already ramped down.
      - iw_startup block bench (seq): one FIRE edge per period and the full hold after a 0.5 us
-       gap. The sweep of the EN-low time from 50 ns to 10 us is not built yet and is listed.
+       gap. ``logic_bench`` gives EN-low gaps from 50 ns to 10 us around the model, and
+       `make sweep-enable-gap` the same range on the whole circuit: one FIRE edge and a new
+       count of 35 edges after every gap. @GAP@
    * - case 3: squarer off while the gate is open
      - serious
      - EN went straight to the squarer and bias, so CLKRAW could drop mid-phase and cut a CLK
        pulse short, or stick high.
      - Held for the plan. The squarer and bias take ENA, which falls 2 to 3 us after EN, and the
        squarer holds CLKRAW low when off.
-     - ``glitch_free`` on the wake bench, and the qualifier block bench's EN-fall sweep over one
-       period (16 steps). A whole-circuit sweep of the EN fall is not built yet and is listed.
+     - ``glitch_free`` on the wake bench, and the whole-circuit disable-phase sweep over one
+       period (16 steps): the last CLK pulse keeps its width within 2.1 ns at typical. Met.
    * - case 4: release on a barely started real crystal
      - serious
      - With a real crystal the envelope grows 2% during the 32 edges, so READY can rise with
        0.1 mV of margin over the squarer's threshold.
      - Held for the plan. The squarer's hysteresis is about 40 mV until READY and about 10 mV
        after (READY is an input of iw_squarer).
-     - iw_squarer block bench (hyst): 39.4 mV wide, 11.1 mV narrow at typical. The amplitude at
-       release in the model's real-crystal run is not built yet (no model) and is listed.
+     - iw_squarer block bench (hyst): 39.4 mV wide, 11.1 mV narrow at typical. The model's
+       real-crystal projection (`make projection`, revision 6ac7e94, 5 and 30 pF, three
+       corners): READY comes with the swing at 1.004 to 1.014 times the wide rising threshold,
+       which is then 2.71 to 3.78 times the narrow one. Recorded in doc/model.md; the case stands
+       as foreseen, and the narrow hysteresis carries the running clock.
    * - case 5: Cc spread against the fixed shunt
      - serious
      - The stability rule was set at slow with high capacitance. With cold, high resistors and
@@ -207,3 +214,31 @@ its layout (capacitance only) unless the row says schematic.
      - At the change, netgen compared each new LVS netlist with the old one ("Circuits match
        uniquely" for all five) and the wire-load capacitor lines were compared as text
        (identical). Done.
+   * - model-limit-swing
+     - minor
+     - The model's swing at D settles 20% above the transistors' (243 against 203 mV at
+       typical), so its drive level with a real crystal reads high.
+     - None. The amplifier's compression at large swings is left out of the model, and the
+       wake-up is set by the start, the hold and the count, not by the limited swing.
+     - ``model_agree``: @MODEL@. The drive level in doc/model.md is given as an upper bound.
+   * - async-enable-timing
+     - minor
+     - EN and FIRE are not related to CLKRAW, so the flow cannot time hold or removal from them,
+       and an edge within the clock gate latch's setup window of a CLKRAW rise can leave the
+       latch metastable.
+     - The SDC times EN and FIRE for setup and recovery only. Their release goes through two
+       synchroniser flops, and the gate's enable changes only in the CLKRAW low phase, so an EN
+       fall alone can shorten no phase. The metastable case is not covered by any run.
+     - ``logic_bench`` drops EN and FIRE within 0.1 to 4 ns of each CLKRAW edge (RTL, no
+       metastability in simulation). Open as a hazard that no timing check covers.
+   * - flow-corners
+     - minor
+     - The flow repairs and times ss at 100 C and 1.60 V and ff at -40 C and 1.95 V, the worst
+       digital corners, while the analog sign-off's slow and fast are ss at -40 C and ff at 85 C.
+       The cold ss and hot ff Liberty files were not timed.
+     - The flow script also reads the routed qualifier's slack with the kit's ss -40 C 1.60 V and
+       ff 100 C 1.95 V files, and prints it beside the rows' figures.
+     - ``signoff sim`` of the flow bench on this revision: setup 72.447 ns and hold 0.657 ns at
+       cold ss, the smallest setup slack of the four, and setup 74.175 ns and hold 0.208 ns at
+       hot ff (printed, no row). ``flow_setup_slow``
+       and ``flow_hold_fast``: @FLOW@. Met.

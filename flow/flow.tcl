@@ -24,6 +24,8 @@ proc flow::main {} {
     set lib [file join $pdk_root sky130A libs.ref sky130_fd_sc_hd lib]
     set slow_lib [file join $lib sky130_fd_sc_hd__ss_100C_1v60.lib]
     set fast_lib [file join $lib sky130_fd_sc_hd__ff_n40C_1v95.lib]
+    set slow_cold_lib [file join $lib sky130_fd_sc_hd__ss_n40C_1v60.lib]
+    set fast_hot_lib [file join $lib sky130_fd_sc_hd__ff_100C_1v95.lib]
 
     # a fresh work folder, so no report of an earlier run is read
     set build [file join $root build flow]
@@ -74,6 +76,8 @@ proc flow::main {} {
     }
     set ::env(SLOW_LIB) $slow_lib
     set ::env(FAST_LIB) $fast_lib
+    set ::env(SLOW_COLD_LIB) $slow_cold_lib
+    set ::env(FAST_HOT_LIB) $fast_hot_lib
     set slack_log [file join $build slack.log]
     if {[catch {exec openroad -exit -no_init -threads $threads [file join $root flow slack.tcl] >& $slack_log}]} {
         error "the slack readout failed, see $slack_log"
@@ -88,7 +92,7 @@ proc flow::main {} {
     puts "drc = $drc"
     puts "design_rules = $limits"
     puts "violations = [expr {$routing + $antenna + $drc}]"
-    foreach corner {slow fast} {
+    foreach corner {slow fast slow_cold fast_hot} {
         foreach check {setup hold} {
             puts [format "%s_%s_ns = %.3f" $check $corner [dict get $slacks $corner,$check]]
         }

@@ -54,14 +54,14 @@ proc flowreport::slacks {text} {
     set slacks {}
     foreach line [split $text \n] {
         if {![string match "slack *" $line]} { continue }
-        if {![regexp {^slack (slow|fast) (setup|hold) (\S+)$} $line -> corner check value]
+        if {![regexp {^slack (slow|fast|slow_cold|fast_hot) (setup|hold) (\S+)$} $line -> corner check value]
                 || ![string is double -strict $value] || abs($value) > 1e6} {
             error "unreadable slack line '$line'"
         }
         if {[dict exists $slacks $corner,$check]} { error "two $check slacks at $corner" }
         dict set slacks $corner,$check $value
     }
-    foreach key {slow,setup slow,hold fast,setup fast,hold} {
+    foreach key {slow,setup slow,hold fast,setup fast,hold slow_cold,setup slow_cold,hold fast_hot,setup fast_hot,hold} {
         if {![dict exists $slacks $key]} { error "no [lindex [split $key ,] 1] slack at [lindex [split $key ,] 0]" }
     }
     return $slacks

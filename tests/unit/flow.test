@@ -77,15 +77,25 @@ test missing-report {a report that is not there: an error} -body {
 
 # slack lines: each corner and check lands under its own name
 
+set cold_hot "slack slow_cold setup 70.5\nslack slow_cold hold 0.9\nslack fast_hot setup 73.2\nslack fast_hot hold 0.31"
+
 test slacks-known {unequal slacks are kept apart by corner and check} -body {
-    set slacks [flowreport::slacks "slack fast hold 0.2031\nslack slow setup 71.8301\nnoise\nslack slow hold 0.6692\nslack fast setup -0.0500"]
-    list [dict get $slacks slow,setup] [dict get $slacks slow,hold] [dict get $slacks fast,setup] [dict get $slacks fast,hold]
-} -result {71.8301 0.6692 -0.0500 0.2031}
+    set slacks [flowreport::slacks "slack fast hold 0.2031\nslack slow setup 71.8301\nnoise\nslack slow hold 0.6692\nslack fast setup -0.0500\n$cold_hot"]
+    lmap key {slow,setup slow,hold fast,setup fast,hold slow_cold,setup slow_cold,hold fast_hot,setup fast_hot,hold} {
+        dict get $slacks $key
+    }
+} -result {71.8301 0.6692 -0.0500 0.2031 70.5 0.9 73.2 0.31}
 
 test slacks-order {the same slacks in the other order} -body {
-    set slacks [flowreport::slacks "slack fast setup -0.0500\nslack slow hold 0.6692\nslack slow setup 71.8301\nslack fast hold 0.2031"]
-    list [dict get $slacks slow,setup] [dict get $slacks slow,hold] [dict get $slacks fast,setup] [dict get $slacks fast,hold]
-} -result {71.8301 0.6692 -0.0500 0.2031}
+    set slacks [flowreport::slacks "slack fast_hot hold 0.31\nslack fast setup -0.0500\nslack slow_cold hold 0.9\nslack slow hold 0.6692\nslack fast_hot setup 73.2\nslack slow setup 71.8301\nslack fast hold 0.2031\nslack slow_cold setup 70.5"]
+    lmap key {slow,setup slow,hold fast,setup fast,hold slow_cold,setup slow_cold,hold fast_hot,setup fast_hot,hold} {
+        dict get $slacks $key
+    }
+} -result {71.8301 0.6692 -0.0500 0.2031 70.5 0.9 73.2 0.31}
+
+test slacks-missing-cold {no setup slack at the cold ss corner: an error} -body {
+    flowreport::slacks "slack slow setup 1.0\nslack slow hold 1.0\nslack fast setup 1.0\nslack fast hold 1.0\nslack slow_cold hold 1.0\nslack fast_hot setup 1.0\nslack fast_hot hold 1.0"
+} -returnCodes error -match glob -result {no setup slack at slow_cold}
 
 test slacks-missing {no hold slack at fast: an error} -body {
     flowreport::slacks "slack slow setup 1.0\nslack slow hold 1.0\nslack fast setup 1.0"

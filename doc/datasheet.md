@@ -168,10 +168,43 @@ at 7.2, 8.3 and 9.4 MHz. Im(Zpin) is inductive over the whole range.
 
 ## Real-number model
 
-The real-number model (envelope growth, limiting, enable and clock-ready, with real-crystal
-start-up) has not been built or run yet. Its envelope against the transistors and its start-up
-projection for a real-Q crystal are not available, and nor is the release margin with a real
-crystal.
+model/iw_xo.sv is a real-number model of the core and the squarer with a crystal on XTAL. The
+envelope of the motional current grows as dI/dt = -(Re Zpin(I) + Rs) I / 2 L_eff from the kick
+that FIRE leaves, and the limiter's describing function takes the negative resistance away as
+the swing at G reaches the limit amplitude. The enable sequence, the squarer's two hysteresis
+widths and the 35-edge count of the qualifier (its RTL, run beside the model) complete it. The
+model bench takes every parameter from block runs at its corner on the extracted core, so the
+model follows the circuit. doc/model.md gives the equations and their sources.
+
+![D - DREF amplitude, model against transistors, typical](model_envelope.png)
+
+With the bench resonator the model's wake-up is within 2.3% of the transistors' at typical, 5.0%
+at slow and 2.5% at fast (model_agree in the table above). The plot is made by
+doc/plot_model.tcl from the model bench at the typical corner. The model's limited swing at D is
+about 20% above the transistors' (243 against 203 mV at typical), since the amplifier's own
+compression is left out.
+
+With a real crystal (199 mH, 7.96 fF, 100 ohm, Q about 50,000) the model projects the start-up
+below. The figures are from `make projection` on revision 6ac7e94 (model, with parameters from
+the extracted core), and the 30 pF figures are printed by the model bench in every CI run.
+
+| Figure | 5 pF, min to max over the corners | 30 pF, min to max over the corners |
+|---|---|---|
+| Re Zpin at the crystal's frequency | -300 (slow) to -372 ohm (fast) | -553 (slow) to -612 ohm (typical) |
+| start-up, EN to READY | 8.8 (fast) to 14.2 ms (slow) | 4.6 (typical) to 5.8 ms (slow) |
+| swing at READY over the wide rising threshold | 1.004 to 1.009 | 1.010 to 1.014 |
+| swing at READY over the narrow rising threshold | 2.71 to 3.78 | 2.72 to 3.78 |
+| drive level once settled | 0.21 to 0.89 uW | 0.22 to 0.89 uW |
+
+![The model's D - DREF envelope with the real crystal at three corners, 5 and 30 pF](real_crystal.png)
+
+The plot is made by `make projection` (doc/plot_real_crystal.tcl). With a real crystal READY comes
+while the swing is barely above the wide threshold, since the count of 35 edges takes about 9 us
+of an envelope that grows with a time constant near 0.8 ms. The narrow hysteresis that READY
+selects then leaves a margin of at least 2.7. The swing goes on growing after READY and reaches
+95% of its value at the end of the run (5 ms after READY) 3.2 to 4.6 ms after READY, so a host
+that needs a settled amplitude must wait that much longer. The drive level is an upper bound,
+because of the model's high limited swing.
 
 ## Layout
 

@@ -59,9 +59,11 @@ clk_mhz = 3.8954 with this RTL.
 flow/flow.tcl runs the kit's stock ORFS flow for sky130hd on iw_qualifier out of tree, to the
 final views and KLayout DRC, and then reads the worst setup and hold slack at each corner from
 6_final.odb, 6_final.sdc and 6_final.spef in OpenROAD. The slow corner is ss at 100 C and 1.60 V
-and the fast corner ff at -40 C and 1.95 V (the kit's Liberty files nearest the specification's
-ends), both with a 5% derate. The script fails when the clock gate is not the one dlclkp_1 or
-when any other latch is in the final netlist.
+and the fast corner ff at -40 C and 1.95 V, and the flow repairs at those two. The script also
+reads the slack with the cold ss (-40 C, 1.60 V) and hot ff (100 C, 1.95 V) files, nearest the
+analog sign-off's own slow and fast corners, and prints it without a row. The SDC's 5% derate
+applies at all four. The script fails when the clock gate is not the one dlclkp_1 or when any
+other latch is in the final netlist.
 
 | Constraint | Value |
 |---|---|
@@ -79,12 +81,12 @@ hazard for the gate, which no timing check can cover.
 `signoff sim` of the flow bench on this revision (61 cells, 748 um2 on a 60 x 60 um die, about
 70 s on two threads) gave the following.
 
-| Figure | Slow | Fast |
-|---|---|---|
-| worst setup slack | 72.763 ns | 74.136 ns |
-| worst hold slack | 0.646 ns | 0.194 ns |
+| Figure | Slow | Fast | Cold ss (-40 C, 1.60 V) | Hot ff (100 C, 1.95 V) |
+|---|---|---|---|---|
+| worst setup slack | 72.763 ns | 74.136 ns | 72.447 ns | 74.175 ns |
+| worst hold slack | 0.646 ns | 0.194 ns | 0.657 ns | 0.208 ns |
 
 Routing, antenna and DRC violations were 0, 0 and 0 (violations = 0), and no slew or load
-limit was broken at either corner. The worst setup path is READY to the host, launched by the
+limit was broken at any of the four. The worst setup path is READY to the host, launched by the
 CLKRAW fall through the clock gate. The worst hold path is the synchroniser's second flop at
 the fast corner.
