@@ -12,7 +12,16 @@ REN en_drive en 1k
 set wr_singlescale
 set wr_vecnames
 save v(ready) v(clk)
+* the run stops 6 us after READY, which holds the 16 periods that are measured
+stop when v(ready) > 1.5
 tran 1n 30u
+let t_stop = time[length(time)-1]
+if t_stop < 29.9u
+  let t_end = t_stop + 6u
+  delete all
+  stop when time > $&t_end
+  resume
+end
 wrdata duty.txt ready clk
 .endc
 .end

@@ -71,9 +71,9 @@ the worst of ten fixed-seed samples.
 | kick_caplow, project row, ss -40 C, res high, cap low | at most -40 dB | | -139 | | kick | schematic |
 | neg_res_caplow, project row, same corner | at most -300 ohm | | -674 | | zpin | schematic |
 
-The qualifier's self-checking testbench around the model and its OpenROAD flow are not built
-yet, so the logic_bench and flow rows stand in signoff/pending. The real-number model
-(model/iw_xo.sv) and its agreement with the transistors are described in doc/model.md. The kick residual
+The real-number model (model/iw_xo.sv), its agreement with the transistors and its real-crystal
+projection are described in doc/model.md, and the qualifier, its testbench and its flow in
+doc/qualifier.md. The kick residual
 of -139 dB is the floor that the kick deck puts on a residual below 1 nV, under the solver's
 tolerance; where it reads -87 to -99 dB the pin has a residual of some microvolts. CLK runs below
 4 MHz because the Q 50 bench resonator is pulled much further by the pin's reactance than a real
@@ -92,11 +92,16 @@ Other targets: `make layout` draws the core, `make doc/iw_core_layout.png` plots
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
 (outside CI, recorded in doc/crossings.md). `make sweep-enable-gap` and `make sweep-disable-phase`
 run the whole circuit over EN-low gaps from 50 ns to 10 us and over 16 EN-fall phases of one
-clock period (outside CI, recorded in doc/sweeps.md).
+clock period (outside CI, recorded in doc/sweeps.md). `make projection` runs the model bench with
+the real crystal at 5 and 30 pF at the three corners and plots the envelopes to
+doc/real_crystal.png (outside CI, recorded in doc/model.md). `make flow` runs the qualifier through
+the kit's OpenROAD flow alone.
 
 The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice,
-xschem, Magic, Netgen, KLayout (for the layout plot), Verilator, Icarus Verilog and Tcl. Only a run whose last line reads SIGNOFF PASS is signed
-off. SIGNOFF OPEN means every failure is on the pending list, and it is not a sign-off.
+xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Tcl, gnuplot, and for the qualifier's
+flow OpenROAD, Yosys and the OpenROAD flow scripts (ORFS) with their sky130hd platform, found
+through FLOW_HOME (default /opt/orfs/flow in CI). Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means every failure is on the pending list, and it is not a sign-off.
 
 ## Layout of the repository
 
@@ -107,7 +112,8 @@ off. SIGNOFF OPEN means every failure is on the pending list, and it is not a si
 | spice | iw_core, iriwake, the qualifier's SPICE view and the bench resonator model |
 | rtl | iw_qualifier.sv and its d_cosim wrapper |
 | model | iw_xo.sv, the real-number model of the core and squarer with a crystal |
-| benches | the sign-off decks, their measurement script and block testbenches |
+| flow | the qualifier's ORFS configuration, SDC, flow script and its report readers |
+| benches | the sign-off decks, their measurement script, block testbenches, the model bench (benches/model), the qualifier's logic testbench (benches/logic) and the sweeps (benches/sweeps) |
 | signoff | configurations, the locked limits (an equal copy) and the pending list |
 | tests | unit tests of the measurement scripts, and the planted faults (tests/faults) |
 | scripts | the install step shared by CI and the README's commands |
