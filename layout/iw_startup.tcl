@@ -131,7 +131,10 @@ set logicp {
     {pfet_01v8 2 0.5 VDD alive ok_b}
     {pfet_01v8 4 0.5 VDD en_b run_mid}
     {pfet_01v8 4 0.5 run_mid ok_b run}
-    {pfet_01v8 1 0.5 VDD run hold}
+    {pfet_01v8 4 0.5 VDD run hold}
+    {pfet_01v8 4 0.5 VDD run hold}
+    {pfet_01v8 4 0.5 VDD run hold}
+    {pfet_01v8 4 0.5 VDD run hold}
     {pfet_01v8 2 0.5 VDD hold hold_high}
     {pfet_01v8 2 0.5 hold_high hold done}
     {pfet_01v8 2 0.5 VSS done hold_high}

@@ -660,13 +660,17 @@ N 2520 4400 2700 4400 {}
 N 2700 4400 2920 4400 {}
 N 2920 4400 3120 4400 {}
 N 3120 4400 3320 4400 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 3460 0 0 {name=MP22 model=pfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 200 3460 0 0 {name=MP22[3:0] model=pfet_01v8 spiceprefix=X W=4 L=0.5 nf=1 mult=1}
 N 220 3400 220 3430 {}
 C {lab_pin.sym} 180 3460 0 0 {name=l118 lab=run}
 N 220 3490 220 3540 {}
 N 220 3540 220 3590 {}
 N 220 3460 240 3460 {}
 C {lab_pin.sym} 240 3460 0 1 {name=l119 lab=VDD}
+T {4 units: C2 needs about 5 pC to refill,
+and these bring hold within 5 mV of VDD
+30 ns after run falls at slow, so an EN
+low of 50 ns clears the hold} -300 3440 0 0 0.2 0.2 {}
 N 220 3540 300 3540 {}
 N 300 3540 400 3540 {}
 C {lab_pin.sym} 300 3540 0 1 {name=l120 lab=hold}
