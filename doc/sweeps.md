@@ -22,78 +22,62 @@ configuration hold each figure to the bar in the tables below. A whole-circuit r
 
 ## Enable gap
 
-EN rises at 1 us, falls at 21.03 us (inside a CLKRAW high phase, after READY at every corner),
-and rises again after the gap. The run ends 25.2 us after the re-enable, so that a wake-up at the
-25 us limit still gives a figure. For each gap the measurement gives:
+EN rises at 1 us, falls at 21.03 us (after READY at every corner), and rises again after the gap.
+The run ends 25.2 us after the re-enable, so that a wake-up at the 25 us limit still gives a
+figure. For each gap the measurement gives:
 
 | Figure | Meaning | Bar |
 |---|---|---|
 | READY fall | time from EN's fall to READY's fall, and the same in CLKRAW periods | at most 1 period |
 | CLK faults | CLK rises between READY's fall and its return, plus one if CLK is still high 20 ns after READY falls | 0 |
 | narrowest CLK phase | over the whole run, both enables | at least 50 ns |
-| FIRE edges | rising edges of FIRE in the re-enable period (the first period always gave 1) | exactly 1 |
+| FIRE edges | rising edges of FIRE in each enable period | exactly 1 |
 | re-fire | time from the re-enable to FIRE's rise | recorded |
 | recount | rising CLKRAW edges from the re-enable's FIRE up to READY's return, the releasing edge included | at least 32 |
 | wake-up | time from the re-enable to READY | at most 25 us |
 
-### Typical corner
+### Short gaps
 
-Run with `make sweep-enable-gap-typical` (tt, 1.8 V, 27 C) with the benches of commit 1e4b9c2,
-whose circuits are those of the CI run on revision 3647d9b. The 100 ns point was run afterwards on
-its own (`signoff sim benches/sweeps/sweeps.toml gap --corner typical --at gap=100n`), and the
-re-fire figure was added to the measurement later and taken from the same runs' tables. The first
-enable gave READY after 13.85 us, with one FIRE edge, in every run.
+These points were run on the circuits of commit 10a8477, in which the hold reset MP22 of
+iw_startup is four pfets of W = 4 um, with `signoff sim benches/sweeps/sweeps.toml gap --corner
+CORNER --at gap=...` at typical (tt, 1.8 V, 27 C, gaps of 50 and 100 ns), at slow (ss,
+1.62 V, -40 C, resistors and capacitors high, gaps of 100 and 200 ns, and 50 ns in a run of its
+own) and at fast (ff, 1.98 V, 85 C, resistors and capacitors low, 50 ns). The first enable gave
+READY after 13.97 us at typical, 15.00 us at slow and 12.98 us at fast, with one FIRE edge, in
+every run.
 
-| Gap | READY fall (ns) | READY fall (periods) | CLK faults | Narrowest CLK phase (ns) | FIRE edges | Re-fire (us) | Recount | Wake-up (us) |
-|---|---|---|---|---|---|---|---|---|
-| 50 ns | 101.6 | 0.40 | 0 | 121.4 | 1 | 0.004 | 35 | 8.91 |
-| 100 ns | 96.1 | 0.37 | 0 | 119.5 | 1 | 2.74 | 35 | 11.89 |
-| 200 ns | 96.1 | 0.37 | 0 | 119.5 | 1 | 3.70 | 35 | 12.61 |
-| 500 ns | 96.1 | 0.37 | 0 | 119.5 | 1 | 3.74 | 35 | 12.69 |
-| 1 us | 96.1 | 0.37 | 0 | 119.5 | 1 | 3.74 | 35 | 12.71 |
-| 3 us | 96.1 | 0.37 | 0 | 119.5 | 1 | 4.18 | 35 | 13.36 |
-| 10 us | 96.1 | 0.37 | 0 | 119.5 | 1 | 4.19 | 35 | 13.37 |
+| Corner | Gap | READY fall (ns) | READY fall (periods) | CLK faults | Narrowest CLK phase (ns) | FIRE edges | Re-fire (us) | Recount | Wake-up (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 50 ns | 1.09 | 0.004 | 0 | 121.2 | 1 | 3.79 | 35 | 12.73 |
+| typical | 100 ns | 1.09 | 0.004 | 0 | 121.2 | 1 | 3.79 | 35 | 12.73 |
+| slow | 50 ns | 1.32 | 0.005 | 0 | 115.6 | 1 | 4.09 | 35 | 13.13 |
+| slow | 100 ns | 1.32 | 0.005 | 0 | 115.6 | 1 | 4.09 | 35 | 13.11 |
+| slow | 200 ns | 1.32 | 0.005 | 0 | 115.6 | 1 | 4.09 | 35 | 14.19 |
+| fast | 50 ns | 1.04 | 0.004 | 0 | 125.0 | 1 | 3.61 | 35 | 12.46 |
 
-Every figure met its bar. The delayed enable ENA falls 2.65 us after EN, so a gap of 1 us or less
-finds the bias and the reference still running and the hold takes 3.7 us, while after 3 or 10 us
-they restart first and the hold ends 4.2 us after the re-enable. Gaps of 50 and 100 ns leave the
-hold short (see below).
+Every figure met its bar, and a 50 ns EN low now gives a full hold at all three corners. ENA is
+still high after these gaps (in the earlier runs it fell 2.65 us after EN at typical and
+2.96 us at slow), so the bias and the reference keep running and the re-fire is the hold
+alone. The hold after the re-enable is within 1.3% of the first enable's at every corner, as
+the failure note "iw_startup: a short EN low does not clear the hold" shows with the hold node
+probed. The first FIRE now
+comes 0.12 us later at typical than on the earlier revision, so the disable at 21.03 us falls
+in a CLKRAW low phase there too and READY falls at once. The wake-up after the re-enable depends
+on how much the crystal still rings, which is why it grows from 13.1 to 14.2 us between the 100
+and 200 ns gaps at slow.
 
-### Slow corner
+### Earlier revision
 
-Run with `make sweep-enable-gap-slow` (ss, 1.62 V, -40 C, resistors and capacitors high) on the
-same circuits.
-
-Run with `make sweep-enable-gap-slow` (all seven gaps) with the same benches and circuits, the
-re-fire figure taken afterwards as at typical. The first enable gave READY after 14.95 us, with one
-FIRE edge, in every run. The disable at 21.03 us falls in a CLKRAW low phase at this corner, so
-READY falls at once.
-
-| Gap | READY fall (ns) | READY fall (periods) | CLK faults | Narrowest CLK phase (ns) | FIRE edges | Re-fire (us) | Recount | Wake-up (us) |
-|---|---|---|---|---|---|---|---|---|
-| 50 ns | 1.25 | 0.005 | 0 | 115.5 | 1 | 0.006 | 35 | 8.79 |
-| 100 ns | 1.25 | 0.005 | 0 | 115.5 | 1 | 0.006 | 35 | 8.99 |
-| 200 ns | 1.25 | 0.005 | 0 | 115.5 | 1 | 3.27 | 35 | 12.48 |
-| 500 ns | 1.25 | 0.005 | 0 | 115.5 | 1 | 4.05 | 35 | 13.12 |
-| 1 us | 1.25 | 0.005 | 0 | 115.5 | 1 | 4.05 | 35 | 13.13 |
-| 3 us | 1.25 | 0.005 | 0 | 115.5 | 1 | 4.50 | 35 | 14.51 |
-| 10 us | 1.25 | 0.005 | 0 | 115.5 | 1 | 5.04 | 35 | 14.83 |
-
-Every figure met its bar. ENA falls 2.96 us after EN at this corner. A full hold with ENA still
-high takes 4.05 us here, and 200 ns of EN low leaves it at 3.27 us.
-
-### A short gap leaves the hold uncleared
-
-With a gap of 50 ns (and 100 ns at slow) FIRE falls 3.5 to 5 ns after EN and rises again 4 to
-6 ns after the re-enable, so the re-enable skips the hold and fires the tail again while the
-crystal is still running. A 100 ns gap at typical and a 200 ns gap at slow shorten the hold to
-2.74 and 3.27 us, against a full 3.70 and 4.05 us. The qualifier's count does restart (EN and
-FIRE reset it), so READY returns a full 35 CLKRAW edges after the new FIRE and no CLK phase is
-short. Every bar of the sweep is met, but the sequence differs from the one the design intends,
-in which any EN low clears the hold. Reading iw_startup's schematic, the hold node is restored to
-VDD through one pfet of W = 1 um and L = 0.5 um, which takes some hundreds of nanoseconds to
-recharge the hold MIM. The hold node itself was not probed in these runs. The failure note
-"iw_startup: a short EN low does not clear the hold" keeps the case.
+Before MP22 was widened (one pfet of W = 1 um), the sweep ran over all seven gaps from 50 ns to
+10 us at typical and slow, with the benches of commit 1e4b9c2 and the circuits of the CI run on
+revision 3647d9b. Every bar was met. The first enable gave READY after 13.85 us at typical and
+14.95 us at slow. The re-fire was 0.004 us after a 50 ns gap at typical and 0.006 us after 50
+and 100 ns at slow, so FIRE came straight back, and 2.74 us (100 ns, typical) and 3.27 us
+(200 ns, slow) where the hold was cut short. A full hold with ENA still high took 3.70 to 3.74 us
+at typical and 4.05 us at slow, and after 3 or 10 us, when the bias and the reference restart
+first, the re-fire was 4.18 to 4.19 us at typical and 4.50 to 5.04 us at slow, with wake-ups of
+13.36 to 13.37 us at typical and 14.51 to 14.83 us at slow. The gaps from 500 ns up, and 200 ns
+at typical, were not run again on the new circuits.
 
 ## Disable phase
 
@@ -108,8 +92,9 @@ and the narrowest CLK phase, with the bars of the gap sweep.
 
 ### Typical corner
 
-Run with `make sweep-disable-phase-typical` on the same circuits. The lock run found the edge at
-19.209 us and a period of 256.71 ns.
+Run with `make sweep-disable-phase-typical` on the circuits of the CI run on revision 3647d9b,
+the earlier revision of the gap sweep. The lock run found the edge at 19.209 us and a period of
+256.71 ns.
 
 | k | EN fall (us) | Measured phase (16ths) | READY fall (ns) | READY fall (periods) | CLK faults | Narrowest CLK phase (ns) |
 |---|---|---|---|---|---|---|
