@@ -18,7 +18,7 @@ qualifier as RTL, unless a row says otherwise.
 | VDD | supply | 1.62 to 1.98 V | one supply for the core, the squarer and the qualifier |
 | VSS | supply | 0 V | crystal return |
 | XTAL | analog | 0.63 V DC when fired (0.52 V at slow, 0.76 V at fast) | crystal to VSS with 5 to 30 pF of shunt; pulled to VSS in power-down |
-| EN | input | CMOS, VDD levels | asserted high; low is power-down; hold low for at least 0.5 us for a full restart |
+| EN | input | CMOS, VDD levels | asserted high; low is power-down; hold low for at least 50 ns, so that the re-enable runs a full hold |
 | IREF | input | 10 uA sourced into the pin | opened in power-down, so the host's source sits at its compliance |
 | CLK | output | CMOS, VDD levels, from a kit buffer (buf_2) | low until released; about 3.9 MHz on the bench resonator |
 | READY | output | CMOS, VDD levels, from a kit buffer (buf_2) | asserted with the first released CLK edge |
@@ -74,19 +74,21 @@ qualifier closes its gate.
 | 4 | the envelope grows and the squarer starts toggling | |
 | 5 | the qualifier counts 35 CLKRAW edges (2 to release its reset, then 32) and releases CLK with READY | |
 
-At the typical corner FIRE rises 4.67 us after EN and READY 13.85 us after EN (wake bench and
-enable-gap sweep, extracted core). The figures that follow come from the enable-gap and
-disable-phase sweeps at the typical and slow corners, on the extracted core with the circuits of
-revision 3647d9b, and are recorded in "Whole-circuit sweeps of the enable".
+At the typical corner FIRE rises 4.78 us after EN and READY 13.97 us after EN (wake bench and
+enable-gap sweep on the circuits of commit 10a8477, extracted core). The figures that follow come
+from the enable-gap and disable-phase sweeps at the typical and slow corners, on the extracted
+core with the circuits of revision 3647d9b, except those of the 50 ns EN low, which come from
+commit 10a8477 and include the fast corner. All are recorded in "Whole-circuit sweeps of the
+enable".
 
 Because the gate closes only while CLKRAW is low, READY falls 1.1 to 120 ns after EN (0 to 0.47
 of a clock period, depending on the clock phase), and the last CLK pulse keeps its width to
 within 2.1 ns. A re-enable waits for a new FIRE and a new count of 35 edges. At typical it takes
 12.6 to 12.7 us after an EN low of 0.2 to 1 us, while ENA is still high, and 13.4 us after 3 or
-10 us, when the bias and reference start again (slow: 12.5 to 14.8 us). An EN low shorter than
-about 200 ns (500 ns at slow) does not clear the hold fully. After 50 ns FIRE returns 4 ns after
-EN, the count still restarts, and READY follows 8.9 us after the re-enable. EN should therefore
-be held low for at least 0.5 us.
+10 us, when the bias and reference start again (slow: 12.5 to 14.8 us). Any EN low of 50 ns or
+more clears the hold. After 50 ns FIRE returns 3.79 us after the re-enable at typical (4.09 us
+at slow, 3.61 us at fast), a full hold, and READY follows 12.7 us after it (13.1 us at slow,
+12.5 us at fast).
 
 ![XTAL, D, CLK and READY from enable at the typical corner](wake_typical.png)
 
