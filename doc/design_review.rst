@@ -51,7 +51,7 @@ its layout (capacitance only) unless the row says schematic.
        run from the delayed enable ENA, which falls 2 to 3 us after EN.
      - ``glitch_free`` on the wake bench (one EN fall inside a CLKRAW high). Met: 119.6 ns
        typical, 115.6 slow, 124.8 fast. ``logic_bench`` drops EN at 16 points of a period and
-       within 4 ns of each CLKRAW edge around the model, and `make sweep-disable-phase` drops it
+       within 4 ns of each CLKRAW edge around the model, and ``make sweep-disable-phase`` drops it
        at 16 points of a period on the whole circuit (narrowest phase 119.3 ns typical and
        113.8 ns slow, "Whole-circuit sweeps of the enable"). Met.
    * - powerdown-paths
@@ -114,8 +114,12 @@ its layout (capacitance only) unless the row says schematic.
        with the tail already ramped down.
      - iw_startup block bench (seq): one FIRE edge per period and the full hold after a 0.5 us
        gap. ``logic_bench`` gives EN-low gaps from 50 ns to 10 us around the model, and
-       `make sweep-enable-gap` the same range on the whole circuit: one FIRE edge and a new
-       count of 35 edges after every gap. @GAP@
+       ``make sweep-enable-gap`` the same range on the whole circuit: one FIRE edge and a new
+       count of 35 edges after every gap. A 50 ns EN low first left the hold uncleared (FIRE came
+       back 4 ns after the re-enable), so MP22, which resets the hold, was widened to four
+       W=4 units (note "iw_startup: a short EN low does not clear the hold"). With it the
+       sweep gives a full hold after 50 ns at typical, slow and fast (FIRE 3.79, 4.09 and
+       3.61 us after the re-enable, commit 10a8477, extracted core). Met.
    * - case 3: squarer off while the gate is open
      - serious
      - EN went straight to the squarer and bias, so CLKRAW could drop mid-phase and cut a CLK
@@ -131,7 +135,7 @@ its layout (capacitance only) unless the row says schematic.
      - Held for the plan. The squarer's hysteresis is about 40 mV until READY and about 10 mV
        after (READY is an input of iw_squarer).
      - iw_squarer block bench (hyst): 39.4 mV wide, 11.1 mV narrow at typical. The model's
-       real-crystal projection (`make projection`, revision 6ac7e94, 5 and 30 pF, three
+       real-crystal projection (``make projection``, revision 6ac7e94, 5 and 30 pF, three
        corners): READY comes with the swing at 1.004 to 1.014 times the wide rising threshold,
        which is then 2.71 to 3.78 times the narrow one. Recorded in doc/model.md; the case stands
        as foreseen, and the narrow hysteresis carries the running clock.
@@ -195,7 +199,7 @@ its layout (capacitance only) unless the row says schematic.
    * - mismatch-rows
      - serious
      - Only duty and the trip ran mismatch.
-     - The `_mismatch` twins of neg_res, no_parasitic, wake_settled, startup_once, glitch_free,
+     - The ``_mismatch`` twins of neg_res, no_parasitic, wake_settled, startup_once, glitch_free,
        function and ramp_difference run ten fixed-seed samples at every corner.
      - All seven met at every corner (README).
    * - pd-after-run
