@@ -92,11 +92,12 @@ at slow, 3.61 us at fast), a full hold, and READY follows 12.7 us after it (13.1
 
 ![XTAL, D, CLK and READY from enable at the typical corner](wake_typical.png)
 
-The plot is made by `make wake` (wake bench, typical corner, nominal devices, extracted core)
-with doc/plot_wake.tcl. EN rises at 1 us, falls at 31.03 us inside a CLK phase, and rises again at
-36 us. XTAL rises to about 0.93 V some 2 us after enable, FIRE at 5.7 us kicks it down to its
-running level of 0.63 V, and READY rises at 14.85 us. After the disable XTAL drifts up as the tail
-ramps down and is pulled to VSS when ENA falls. The re-enable gives READY 13.37 us after EN.
+The plot is made by `make wake` (wake bench, typical corner, nominal devices, extracted core, run
+on revision 4f79d56) with doc/plot_wake.tcl. EN rises at 1 us, falls at 31.03 us inside a CLK
+phase, and rises again at 36 us. XTAL rises to about 0.93 V some 2 us after enable, FIRE at
+5.78 us kicks it down to its running level of 0.63 V, and READY rises at 14.97 us. After the
+disable XTAL drifts up as the tail ramps down and is pulled to VSS when ENA falls. The re-enable
+gives READY 13.41 us after EN.
 
 ## Performance
 
@@ -180,29 +181,29 @@ model follows the circuit. doc/model.md gives the equations and their sources.
 
 ![D - DREF amplitude, model against transistors, typical](model_envelope.png)
 
-With the bench resonator the model's wake-up is within 2.3% of the transistors' at typical, 5.0%
-at slow and 2.5% at fast (model_agree in the table above). The plot is made by
-doc/plot_model.tcl from the model bench at the typical corner. The model's limited swing at D is
+With the bench resonator the model's wake-up agrees with the transistors' within model_agree's
+figures in the table above. The plot is made by doc/plot_model.tcl from the model bench at the
+typical corner. The model's limited swing at D is
 about 20% above the transistors' (243 against 203 mV at typical), since the amplifier's own
 compression is left out.
 
 With a real crystal (199 mH, 7.96 fF, 100 ohm, Q about 50,000) the model projects the start-up
-below. The figures are from `make projection` on revision 6ac7e94 (model, with parameters from
+below. The figures are from `make projection` on revision 4f79d56 (model, with parameters from
 the extracted core), and the 30 pF figures are printed by the model bench in every CI run.
 
 | Figure | 5 pF, min to max over the corners | 30 pF, min to max over the corners |
 |---|---|---|
-| Re Zpin at the crystal's frequency | -300 (slow) to -372 ohm (fast) | -553 (slow) to -612 ohm (typical) |
-| start-up, EN to READY | 8.8 (fast) to 14.2 ms (slow) | 4.6 (typical) to 5.8 ms (slow) |
-| swing at READY over the wide rising threshold | 1.004 to 1.009 | 1.010 to 1.014 |
-| swing at READY over the narrow rising threshold | 2.71 to 3.78 | 2.72 to 3.78 |
+| Re Zpin at the crystal's frequency | -300 (slow) to -372 ohm (fast) | -553 (slow) to -627 ohm (typical) |
+| start-up, EN to READY | 8.8 (fast) to 14.3 ms (slow) | 4.4 (typical) to 5.8 ms (slow) |
+| swing at READY over the wide rising threshold | 1.004 to 1.009 | 1.010 to 1.013 |
+| swing at READY over the narrow rising threshold | 2.71 to 3.82 | 2.72 to 3.83 |
 | drive level once settled | 0.21 to 0.89 uW | 0.22 to 0.89 uW |
 
 ![The model's D - DREF envelope with the real crystal at three corners, 5 and 30 pF](real_crystal.png)
 
 The plot is made by `make projection` (doc/plot_real_crystal.tcl). With a real crystal READY comes
 while the swing is barely above the wide threshold, since the count of 35 edges takes about 9 us
-of an envelope that grows with a time constant near 0.8 ms. The narrow hysteresis that READY
+of an envelope that grows with a time constant near 0.76 ms at typical. The narrow hysteresis that READY
 selects then leaves a margin of at least 2.7. The swing goes on growing after READY and reaches
 95% of its value at the end of the run (5 ms after READY) 3.2 to 4.6 ms after READY, so a host
 that needs a settled amplitude must wait that much longer. The drive level is an upper bound,

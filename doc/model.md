@@ -25,31 +25,37 @@ it. The agreement is taken with the bench resonator (199 uH, 7.96 pF, 100 ohm) a
 
 ## Agreement
 
-`signoff sim` of the model bench at the typical corner, on the extracted core with the schematic
-squarer and the RTL qualifier:
+The model bench at the typical corner, as `make projection` ran it on revision 4f79d56, on the
+extracted core with the schematic squarer and the RTL qualifier:
 
 | Figure | Value |
 |---|---|
 | wake-up, model | 13.53 us |
-| wake-up, transistors | 13.85 us |
-| err_pct | 2.3% |
-| Re Zpin at 3.856 MHz / limiter's part | -612 ohm / -1037 ohm |
+| wake-up, transistors | 13.97 us |
+| err_pct | 3.2% |
+| Re Zpin at 3.856 MHz / limiter's part | -627 ohm / -1054 ohm |
 | L_eff | 217 uH |
-| D - DREF per pin ampere | 2397 ohm |
+| D - DREF per pin ampere | 2403 ohm |
 | limit at G / pair gain / knee | 52.8 mV / 0.531 / 99.6 mV |
 | trip rising / falling | 1.570 V / 1.467 V |
-| start / hold | 0.48 us / 4.19 us |
+| start / hold | 0.48 us / 4.31 us |
 | kick | 24.9 uA |
-| squarer thresholds, wide / narrow | +20.6, -20.4 mV / +6.4, -6.3 mV |
+| squarer thresholds, wide / narrow | +20.6, -20.3 mV / +6.4, -6.3 mV |
 
-In the CI run of this revision (`make test` on a clean clone) err_pct was 2.3% at typical, 5.0%
-at slow (model 14.20 us, transistors 14.95 us) and 2.5% at fast (12.61 us, 12.93 us).
+The same run gave err_pct = 5.3% at slow (model 14.20 us, transistors 15.00 us) and 0.9% at
+fast (12.87 us, 12.98 us). @CI_MODEL@
 
 The wake-up is set by the start, the hold and the count. The kick already leaves about 60 mV at
 D, three times the wide threshold, so the growth adds less than a period. The model's swing at D
 settles at 243 mV against 203 mV in the transistors (20% high). The limiter's describing function
 alone does not give all of the limiting: the amplifier's own compression at large swings is left
 out. doc/failures/model-limit-swing.md keeps the case.
+
+The model's squarer reads a sine whose phase runs free from time zero, while the transistors'
+oscillation takes its phase from the FIRE step. The model's READY therefore moves with the FIRE
+time by up to half a period (about 0.13 us, 1% of the wake-up). When the widened hold reset moved
+FIRE 0.12 us later at typical, the transistors' wake-up grew by 0.12 us and the model's did not,
+and err_pct rose from 2.3% to 3.2%.
 
 ![D - DREF amplitude, model against transistors](model_envelope.png)
 
@@ -66,21 +72,21 @@ the kick scales with 1/L_eff, so it is 1000 times smaller. The model bench print
 at 30 pF in every CI run, and `make projection` runs it at 5 and 30 pF at the three corners and
 plots the envelopes (doc/plot_real_crystal.tcl).
 
-The table is from `make projection` on revision 6ac7e94 (extracted core, the squarer as
-schematic). The 30 pF figures equal those of the CI run above.
+The table is from `make projection` on revision 4f79d56 (extracted core, the squarer as
+schematic).
 
 | Figure | Typical, 5 pF | Typical, 30 pF | Slow, 5 pF | Slow, 30 pF | Fast, 5 pF | Fast, 30 pF |
 |---|---|---|---|---|---|---|
-| Re Zpin at the oscillation (ohm) | -364 | -612 | -300 | -553 | -372 | -555 |
-| kick (nA) | 19.4 | 24.6 | 6.6 | 8.4 | 35.8 | 42.7 |
-| start-up, EN to READY (ms) | 9.58 | 4.56 | 14.24 | 5.81 | 8.83 | 4.95 |
-| swing at READY over the wide rising threshold | 1.006 | 1.011 | 1.004 | 1.010 | 1.009 | 1.014 |
-| swing at READY over the narrow rising threshold | 3.23 | 3.25 | 2.71 | 2.72 | 3.78 | 3.78 |
-| drive level once settled (uW) | 0.49 | 0.48 | 0.21 | 0.22 | 0.89 | 0.89 |
+| Re Zpin at the oscillation (ohm) | -370 | -627 | -300 | -553 | -372 | -555 |
+| kick (nA) | 19.4 | 24.6 | 6.6 | 8.4 | 35.7 | 42.6 |
+| start-up, EN to READY (ms) | 9.36 | 4.43 | 14.25 | 5.81 | 8.84 | 4.96 |
+| swing at READY over the wide rising threshold | 1.006 | 1.011 | 1.004 | 1.010 | 1.009 | 1.013 |
+| swing at READY over the narrow rising threshold | 3.23 | 3.26 | 2.71 | 2.72 | 3.82 | 3.83 |
+| drive level once settled (uW) | 0.50 | 0.49 | 0.21 | 0.22 | 0.89 | 0.89 |
 
 With a real crystal the envelope grows with a time constant of 2 L / (|Re Zpin| - Rs), about
-0.78 ms at typical and 30 pF, so the 35 CLKRAW edges of the count take only 9 us of that growth.
-READY therefore comes while the swing is barely above the wide threshold (1.004 to 1.014 times
+0.76 ms at typical and 30 pF, so the 35 CLKRAW edges of the count take only 9 us of that growth.
+READY therefore comes while the swing is barely above the wide threshold (1.004 to 1.013 times
 at every corner and shunt). The narrow hysteresis that READY selects gives the running clock a
 margin of 2.7 to 3.8 at that moment, and the margin grows from there. Note that the model's
 limited swing is about 20% above the transistors' (see above), so the drive level is an upper
