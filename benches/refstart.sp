@@ -1,6 +1,7 @@
 * Iriwake start-up control: reference start-up from 1 us and 100 us supply ramps and from an enable.
 * A template: benches/refstart.tcl splices an ammeter in series with the pfet that sources IPTAT,
-* puts its current in place of the token in the control lines, and runs the whole core.
+* puts its current in place of the token in the control lines, runs the whole core and times
+* each case from its table.
 .param tramp=1u flat=0 ten=0.2u tedge=1u
 
 * supplies and enable; EN follows the supply through 1 kohm in the ramps
@@ -23,59 +24,27 @@ XSQNB 0 nb 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8
 
 .control
 save v(vdd) v(en) v(fire) @IPTAT@
-
-* Each case: t0 is the later of enable and the supply reaching 1.62 V (its top when that is
-* 1.62 V), the settled IPTAT is its mean over the last 2 us, and t_start_us runs from t0 to the
-* last sample outside 5% of it before FIRE starts to rise. A reference still in its zero state prints no
-* figure. FIRE's step is left out because it charges the limiter's tail capacitor from IPTAT, a
-* load step of normal operation that comes a whole hold time after the reference has started.
+set wr_singlescale
+set wr_vecnames
 
 * 1 us ramp
 tran 5n 16.2u 0 10n
-meas tran settled avg @IPTAT@ from=14.2u to=16.2u
 let supply = v(vdd)
-let top = vecmax(supply)
-let level = 1.62 - (top lt 1.621)*(1.621 - top)
-let t_supply = vecmin(time + (supply lt level))
-let t_enable = vecmin(time + (v(en) lt 0.5*supply))
-let t0 = t_supply + (t_enable gt t_supply)*(t_enable - t_supply)
-let fire_high = (v(fire) gt 0.1*supply)*(supply gt 1)
-let t_fire = vecmin(time + 1*(1 - fire_high))
-let outside = (abs(@IPTAT@ - settled) gt 0.05*settled)*(time lt t_fire)
-let t_last = vecmax(time*outside)
-let t_start_us = 0.5e6*((t_last - t0) + abs(t_last - t0))
-let iptat_ua = 1e6*settled
-if settled gt 1u
-  echo "t_start_us = $&t_start_us"
-  echo "iptat_ua = $&iptat_ua"
-else
-  echo "ramp 1 us: reference in its zero state (IPTAT $&iptat_ua uA), no figure"
-end
+let en_level = v(en)
+let fire_level = v(fire)
+let iptat = @IPTAT@
+wrdata refstart_ramp1.txt supply en_level fire_level iptat
 
 * 100 us ramp
 alterparam tramp=100u
 alterparam tedge=100u
 reset
 tran 5n 115.2u 0 10n
-meas tran settled avg @IPTAT@ from=113.2u to=115.2u
 let supply = v(vdd)
-let top = vecmax(supply)
-let level = 1.62 - (top lt 1.621)*(1.621 - top)
-let t_supply = vecmin(time + (supply lt level))
-let t_enable = vecmin(time + (v(en) lt 0.5*supply))
-let t0 = t_supply + (t_enable gt t_supply)*(t_enable - t_supply)
-let fire_high = (v(fire) gt 0.1*supply)*(supply gt 1)
-let t_fire = vecmin(time + 1*(1 - fire_high))
-let outside = (abs(@IPTAT@ - settled) gt 0.05*settled)*(time lt t_fire)
-let t_last = vecmax(time*outside)
-let t_start_us = 0.5e6*((t_last - t0) + abs(t_last - t0))
-let iptat_ua = 1e6*settled
-if settled gt 1u
-  echo "t_start_us = $&t_start_us"
-  echo "iptat_ua = $&iptat_ua"
-else
-  echo "ramp 100 us: reference in its zero state (IPTAT $&iptat_ua uA), no figure"
-end
+let en_level = v(en)
+let fire_level = v(fire)
+let iptat = @IPTAT@
+wrdata refstart_ramp100.txt supply en_level fire_level iptat
 
 * enable on a settled supply
 alterparam tramp=1u
@@ -84,24 +53,10 @@ alterparam ten=1u
 alterparam tedge=1n
 reset
 tran 5n 17u 0 10n
-meas tran settled avg @IPTAT@ from=15u to=17u
 let supply = v(vdd)
-let top = vecmax(supply)
-let level = 1.62 - (top lt 1.621)*(1.621 - top)
-let t_supply = vecmin(time + (supply lt level))
-let t_enable = vecmin(time + (v(en) lt 0.5*supply))
-let t0 = t_supply + (t_enable gt t_supply)*(t_enable - t_supply)
-let fire_high = (v(fire) gt 0.1*supply)*(supply gt 1)
-let t_fire = vecmin(time + 1*(1 - fire_high))
-let outside = (abs(@IPTAT@ - settled) gt 0.05*settled)*(time lt t_fire)
-let t_last = vecmax(time*outside)
-let t_start_us = 0.5e6*((t_last - t0) + abs(t_last - t0))
-let iptat_ua = 1e6*settled
-if settled gt 1u
-  echo "t_start_us = $&t_start_us"
-  echo "iptat_ua = $&iptat_ua"
-else
-  echo "enable: reference in its zero state (IPTAT $&iptat_ua uA), no figure"
-end
+let en_level = v(en)
+let fire_level = v(fire)
+let iptat = @IPTAT@
+wrdata refstart_enable.txt supply en_level fire_level iptat
 .endc
 .end

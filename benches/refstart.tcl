@@ -10,6 +10,7 @@
 # benches/refstart.sp holds the runs.
 
 source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] measure.tcl]
 
 namespace eval refstart {}
 
@@ -40,6 +41,47 @@ proc refstart::splice {lines} {
     return [list $spliced [lindex $cells 0]]
 }
 
+# Start-up time of one case: from t0, the later of enable and the supply reaching 1.62 V (its top
+# when that is lower), to the last sample of IPTAT outside 5% of its settled value, the mean over
+# the last 2 us. The timing ends 20 ns before FIRE first crosses half the supply after t0. FIRE's
+# step charges the limiter's tail capacitor from IPTAT, a load step of normal operation a whole
+# hold after the reference has started, and its driver already disturbs IPTAT by some percent in
+# the few ns before FIRE moves. Returns the time in us and the settled IPTAT in uA.
+proc refstart::start_time {table} {
+    set times [measure::column $table time]
+    set supply [measure::column $table supply]
+    set iptat [measure::column $table iptat]
+    set top [tcl::mathfunc::max {*}$supply]
+    set level [expr {$top < 1.621 ? $top - 0.001 : 1.62}]
+    if {[lindex $supply 0] >= $level} {
+        set t_supply [lindex $times 0]
+    } else {
+        set t_supply [lindex [measure::crossings $times $supply $level rise] 0]
+    }
+    if {$t_supply eq ""} { error "the supply never reaches [format %.3f $level] V" }
+    set half [expr {$top / 2.0}]
+    set t_enable [lindex [measure::crossings $times [measure::column $table en_level] $half rise] 0]
+    if {$t_enable eq ""} { error "EN never rises" }
+    set t0 [expr {max($t_supply, $t_enable)}]
+
+    set end [lindex $times end]
+    if {$end - 2e-6 <= $t0} { error "the run ends within 2 us of t0" }
+    set settled [measure::mean $times $iptat [expr {$end - 2e-6}] $end]
+    if {$settled < 1e-6} {
+        error "reference in its zero state (IPTAT [format %.3g [expr {$settled * 1e6}]] uA)"
+    }
+
+    set t_fire [measure::first_after [measure::crossings $times [measure::column $table fire_level] $half rise] $t0]
+    set stop [expr {$t_fire eq "" ? $end : $t_fire - 20e-9}]
+    set last ""
+    foreach time $times value $iptat {
+        if {$time >= $stop} break
+        if {abs($value - $settled) > 0.05 * $settled} { set last $time }
+    }
+    set start [expr {$last eq "" ? 0.0 : max(0.0, $last - $t0)}]
+    return [list [expr {$start * 1e6}] [expr {$settled * 1e6}]]
+}
+
 proc refstart::main {} {
     foreach name {SIGNOFF_NETLIST SIGNOFF_HEADER SIGNOFF_DIR} {
         if {![info exists ::env($name)]} { error "$name unset" }
@@ -61,18 +103,18 @@ proc refstart::main {} {
     set body [string map [list @IPTAT@ "i(v.$path.viptat_meter)" ".control\n" ".control\nset num_threads=1\n"] \
         [join [lrange [split $template \n] 1 end] \n]]
     netlist::write [file join $folder refstart.sp] [concat [list [lindex [split $template \n] 0]] $deck [split $body \n]]
-    set text [netlist::run $folder refstart.sp refstart.log]
+    foreach case {ramp1 ramp100 enable} { file delete [file join $folder refstart_$case.txt] }
+    netlist::run $folder refstart.sp refstart.log
 
-    # three cases, each a figure or a line saying that the reference stayed in its zero state
-    set figures [regexp -all -inline -line {^t_start_us = \S+$} $text]
-    set dead [regexp -all -inline -line {^.*zero state.*$} $text]
-    if {[llength $figures] + [llength $dead] != 3} { error "the runs gave [llength $figures] figures, 3 cases expected" }
-    foreach line [concat $figures [regexp -all -inline -line {^iptat_ua = \S+$} $text]] {
-        if {![string is double -strict [lindex $line 2]]} { error "unreadable figure '$line'" }
-        puts $line
+    # every case must give a figure, so that none is left to the other two
+    set lines {}
+    foreach case {ramp1 ramp100 enable} {
+        set table [measure::read_table [file join $folder refstart_$case.txt]]
+        if {[catch {start_time $table} result]} { error "$case: $result" }
+        lassign $result start settled
+        lappend lines "t_start_us = [format %.4f $start]" "iptat_ua = [format %.4f $settled]"
     }
-    # a case without a figure must fail the row, not leave it to the other two
-    if {[llength $dead] > 0} { error "no figure for [llength $dead] case(s): [join $dead {; }]" }
+    puts [join $lines \n]
     return 0
 }
 

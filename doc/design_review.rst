@@ -193,7 +193,8 @@ its layout (capacitance only) unless the row says schematic.
      - refloop splices a Middlebrook probe at the gate of the nfet that sinks the mirror's
        master into a copy of the simulated netlist, found by connections, so it runs on the
        extracted core. refstart runs the whole core and times the reference's own output through
-       a spliced ammeter, up to the start of FIRE's edge.
+       a spliced ammeter, up to 20 ns before FIRE crosses half the supply (note "refstart: the
+       FIRE edge read as a late reference").
      - ``ref_stability``: 64.2, 56.6 and 69.1 deg at typical, slow and fast. ``ref_startup``: at
        most 1.30 us. Met.
    * - mismatch-rows

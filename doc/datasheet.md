@@ -183,7 +183,7 @@ model follows the circuit. doc/model.md gives the equations and their sources.
 
 With the bench resonator the model's wake-up agrees with the transistors' within model_agree's
 figures in the table above. The plot is made by doc/plot_model.tcl from the model bench at the
-typical corner. The model's limited swing at D is
+typical corner, in the `make projection` run on revision 4f79d56. The model's limited swing at D is
 about 20% above the transistors' (243 against 203 mV at typical), since the amplifier's own
 compression is left out.
 
