@@ -161,8 +161,8 @@ not run, and no figure is given for them.
 
 ![Re(Zpin) and Im(Zpin) from 1 to 10 MHz with 30 pF at the three corners](zpin_corners.png)
 
-Made by `make doc/zpin_corners.png` (benches/sweeps/zpin_curve.sp, then doc/plot_zpin.tcl), on
-the extracted core at each corner with nominal devices, 30 pF and no resonator, small-signal at
+Made by `make doc/zpin_corners.png` (benches/sweeps/zpin_curve.sp, then doc/plot_zpin.tcl) on
+revision 6988965, on the extracted core at each corner with nominal devices, 30 pF and no resonator, small-signal at
 the fired operating point. At 4 MHz the curves read -627 ohm typical, -553 ohm slow and -555 ohm
 fast, as neg_res does. From 1 to 5 MHz Re(Zpin) stays between -462 and -627 ohm at every
 corner. Above that the dominant pole at G takes the pin's negative resistance away: Re(Zpin)
