@@ -7,7 +7,7 @@ circuits were drawn, and each row names the run that now covers it. A second set
 found by reading, was worked through once the first-cut circuit existed; those rows start with
 ``case``. A review of the first cut, run against the whole circuit at crossings and under
 mismatch, gave the last set of rows, under their own names. Figures are from ``make test`` in CI
-on a clean clone of this revision unless a block bench is named, with the core extracted from
+on a clean clone of revision 63e1d1d unless another run is named, with the core extracted from
 its layout (capacitance only) unless the row says schematic.
 
 .. list-table::
@@ -26,7 +26,7 @@ its layout (capacitance only) unless the row says schematic.
      - The tail is the PTAT current of the start-up reference (ten copies of IPTAT), so the
        pair's gain is a resistor ratio.
      - ``neg_res`` and ``no_parasitic`` at every corner, and their mismatch twins. zpin: -627 ohm
-       typical, -553 slow, -555 fast (worst of ten samples -568, -472, -515). kick: -87 dB or
+       typical, -553 slow, -555 fast (worst of ten samples -570, -478, -512). kick: -99 dB or
        less at every corner and sample. Met.
    * - hold-from-enable
      - fatal
@@ -34,7 +34,7 @@ its layout (capacitance only) unless the row says schematic.
        from different events and differed by 2.4 to 4.3 us.
      - The hold runs only while VDD is above the rising trip and is cleared below the falling
        trip and whenever EN is low.
-     - ``ramp_difference``: 0.17 us typical, 0.42 slow, 0.33 fast (1.30 us worst of ten samples,
+     - ``ramp_difference``: 0.17 us typical, 0.42 slow, 0.31 fast (1.13 us worst of ten samples,
        at slow). Met. The first cut missed at slow (2.48 us); see cold-ramp below.
    * - reference-zero-state
      - serious
@@ -49,8 +49,8 @@ its layout (capacitance only) unless the row says schematic.
        pulse.
      - The qualifier closes its latch gate only while CLKRAW is low, and the squarer and bias
        run from the delayed enable ENA, which falls 2 to 3 us after EN.
-     - ``glitch_free`` on the wake bench (one EN fall inside a CLKRAW high). Met: 119.6 ns
-       typical, 115.6 slow, 124.8 fast. ``logic_bench`` drops EN at 16 points of a period and
+     - ``glitch_free`` on the wake bench (one EN fall inside a CLKRAW high). Met: 121.2 ns
+       typical, 115.6 slow, 125.0 fast. ``logic_bench`` drops EN at 16 points of a period and
        within 4 ns of each CLKRAW edge around the model, and ``make sweep-disable-phase`` drops it
        at 16 points of a period on the whole circuit (narrowest phase 119.3 ns typical and
        113.8 ns slow, "Whole-circuit sweeps of the enable"). Met.
@@ -153,7 +153,7 @@ its layout (capacitance only) unless the row says schematic.
      - Runs with mismatch on one group at a time (doc/mismatch_by_group.md) put almost all of it
        on the replica's single sink unit. The 25 sink units, the replica's sink and a local NB
        diode are now long units (W12 L6, 18 times the old area) fed from a local copy of NB.
-     - ``neg_res_mismatch``: worst -568, -472, -515 ohm at typical, slow and fast. The offset's
+     - ``neg_res_mismatch``: worst -570, -478, -512 ohm at typical, slow and fast. The offset's
        sigma at typical fell from 13 mV to 2.4 mV (wake bench, ten samples, schematic) and
        2.0 mV with the amplifier extracted. Met.
    * - wake-window
@@ -166,7 +166,7 @@ its layout (capacitance only) unless the row says schematic.
        give no frequency.
      - Unit tests of benches/measure.tcl: wake-late-ready, wake-short-window,
        wake-clock-across-power-down, wake-late-second, ramp-late, ramp-short. ``wake_mismatch``:
-       at most 16.54 us. Met.
+       at most 19.08 us (slow, a re-enable). Met.
    * - trip-settling
      - serious
      - The rising trip under mismatch spread from 1.313 to 1.611 V, and a supply good reached
@@ -184,8 +184,8 @@ its layout (capacitance only) unless the row says schematic.
      - A faster reference loop (a zero in series with its compensation), and the trip window's
        floor set at 1.51 V from the budget of 12.3 us/V times (1.62 V minus the trip) plus the
        lateness.
-     - ``ramp_difference`` and its mismatch twin: at most 1.30 us. ``ramp_difference_cold``
-       (schematic) at ss, tt and ff, 1.62 and 1.98 V, -40 C: 0.65 to 0.84 us. Met.
+     - ``ramp_difference`` and its mismatch twin: at most 1.13 us. ``ramp_difference_cold``
+       (schematic) at ss, tt and ff, 1.62 and 1.98 V, -40 C: 0.74 to 0.96 us. Met.
    * - reference-loop
      - serious
      - The reference's loop once rang for 5 us after enable, and no figure showed its stability
@@ -195,8 +195,8 @@ its layout (capacitance only) unless the row says schematic.
        extracted core. refstart runs the whole core and times the reference's own output through
        a spliced ammeter, up to 20 ns before FIRE crosses half the supply (note "refstart: the
        FIRE edge read as a late reference").
-     - ``ref_stability``: 64.2, 56.6 and 69.1 deg at typical, slow and fast. ``ref_startup``: at
-       most 1.30 us. Met.
+     - ``ref_stability``: 64.2, 56.6 and 69.0 deg at typical, slow and fast. ``ref_startup``: at
+       most 1.31 us. Met.
    * - mismatch-rows
      - serious
      - Only duty and the trip ran mismatch.
@@ -225,7 +225,7 @@ its layout (capacitance only) unless the row says schematic.
        typical), so its drive level with a real crystal reads high.
      - None. The amplifier's compression at large swings is left out of the model, and the
        wake-up is set by the start, the hold and the count, not by the limited swing.
-     - ``model_agree``: @MODEL@. The drive level in doc/model.md is given as an upper bound.
+     - ``model_agree``: 3.2%, 5.3% and 0.9% at typical, slow and fast. The drive level in doc/model.md is given as an upper bound.
    * - async-enable-timing
      - minor
      - EN and FIRE are not related to CLKRAW, so the flow cannot time hold or removal from them,
@@ -243,7 +243,18 @@ its layout (capacitance only) unless the row says schematic.
        The cold ss and hot ff Liberty files were not timed.
      - The flow script also reads the routed qualifier's slack with the kit's ss -40 C 1.60 V and
        ff 100 C 1.95 V files, and prints it beside the rows' figures.
-     - ``signoff sim`` of the flow bench on this revision: setup 72.447 ns and hold 0.657 ns at
+     - The flow bench in the CI run: setup 72.447 ns and hold 0.657 ns at
        cold ss, the smallest setup slack of the four, and setup 74.175 ns and hold 0.208 ns at
        hot ff (printed, no row). ``flow_setup_slow``
-       and ``flow_hold_fast``: @FLOW@. Met.
+       and ``flow_hold_fast``: 72.763 ns and 0.194 ns. Met.
+   * - fire-before-bias
+     - minor
+     - At slow the limiter's RLS switch takes 4 to 7 us to bring G and XTAL to their DC level,
+       about as long as the start and the hold. In mismatch sample 3 at slow, XTAL crosses 0.3 V
+       6.77 us after EN while FIRE comes at 5.09 us (first enable) and 4.77 us (re-enable), so
+       the FIRE step kicks a pin that is still rising and the oscillation grows from a few
+       millivolts. That re-enable takes 19.08 us, the worst wake-up of the run.
+     - None yet. A longer hold would keep the kick but lengthen every wake-up, and a hold that
+       starts once XTAL is near its level would lengthen the slow ones. Neither was tried.
+     - ``wake_mismatch`` (CI run of revision 63e1d1d, wake bench's XTAL and FIRE read from the
+       sample's table): 19.08 us against the 25 us limit. Met, with the margin noted here.

@@ -31,54 +31,65 @@ findings and what covers them.
 
 ## Results
 
-Each figure is from `signoff run` as `make test` ran it in CI on a clean clone (the model, reset and neg_res_caplow rows from the run of the model's revision, the others from the earlier run of this table)
-(`make test` took 1724 s on 8 cores). The limit is the specification's, or the project's where
-the row is the project's own. In the netlist column, "extracted" means the core's extracted
-layout (capacitance only) with the squarer and the qualifier as schematic and RTL, and
-"schematic" means every block from its schematic with estimated wire loads. Mismatch rows give
-the worst of ten fixed-seed samples.
+Each figure is from `signoff run` as `make test` ran it in CI on a clean clone of revision
+63e1d1d (`make test` took 1639 s on 8 cores, and all four configurations ended SIGNOFF PASS). The
+limit is the specification's, or the project's where the row is the project's own. In the
+netlist column, "extracted" means the core's extracted layout (capacitance only) with the squarer
+and the qualifier as schematic and RTL, and "schematic" means every block from its schematic with
+estimated wire loads. Mismatch rows give the worst of ten fixed-seed samples.
 
 | Row | Limit | Typical | Slow | Fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
 | neg_res, Re(Zpin) at 4 MHz, 30 pF | at most -300 ohm | -627 | -553 | -555 | zpin | extracted |
-| neg_res_mismatch | at most -300 ohm | -568 | -472 | -515 | zpin | extracted |
-| no_parasitic, kick residual | at most -40 dB | -87 | -139 | -139 | kick | extracted |
-| no_parasitic_mismatch | at most -40 dB | -87 | -99 | -99 | kick | extracted |
-| ref_stability, reference loop phase margin | at least 45 deg | 64.2 | 56.6 | 69.1 | refloop | extracted |
-| ref_startup, reference start-up | at most 2 us | 1.18 | 1.18 | 1.30 | refstart | extracted |
-| wake_settled, first enable and re-enable | at most 25 us | 13.85 | 14.95 | 12.93 | wake | extracted |
-| wake_mismatch | at most 25 us | 14.26 | 16.54 | 13.31 | wake | extracted |
-| wake_ramp_1us | at most 25 us | 12.92 | 13.92 | 12.72 | ramp | extracted |
-| wake_ramp_20us | at most 25 us | 12.75 | 13.49 | 12.39 | ramp | extracted |
-| ramp_difference | at most 2 us | 0.17 | 0.42 | 0.33 | ramp | extracted |
-| ramp_difference_mismatch | at most 2 us | 0.65 | 1.30 | 0.57 | ramp | extracted |
+| neg_res_mismatch | at most -300 ohm | -570 | -478 | -512 | zpin | extracted |
+| no_parasitic, kick residual | at most -40 dB | -139 | -139 | -139 | kick | extracted |
+| no_parasitic_mismatch | at most -40 dB | -99 | -139 | -99 | kick | extracted |
+| ref_stability, reference loop phase margin | at least 45 deg | 64.2 | 56.6 | 69.0 | refloop | extracted |
+| ref_startup, reference start-up | at most 2 us | 1.18 | 1.19 | 1.31 | refstart | extracted |
+| wake_settled, first enable and re-enable | at most 25 us | 13.97 | 14.99 | 12.98 | wake | extracted |
+| wake_mismatch | at most 25 us | 14.20 | 19.08 | 13.32 | wake | extracted |
+| wake_ramp_1us | at most 25 us | 12.96 | 13.96 | 12.76 | ramp | extracted |
+| wake_ramp_20us | at most 25 us | 12.79 | 13.54 | 12.45 | ramp | extracted |
+| ramp_difference | at most 2 us | 0.17 | 0.42 | 0.31 | ramp | extracted |
+| ramp_difference_mismatch | at most 2 us | 0.46 | 1.13 | 0.40 | ramp | extracted |
 | startup_once and its mismatch twin, FIRE edges per enable | exactly 1 | 1 | 1 | 1 | wake | extracted |
-| peak_current, 50 ohm, 5 and 30 pF | at most 250 uA | 139 | 95 | 170 | drive | extracted |
-| run_current | at most 500 uA, typical | 422 | | | wake | extracted |
-| pd_current | at most 2 uA, fast | | | 0.75 | pd | extracted |
+| peak_current, 50 ohm, 5 and 30 pF | at most 250 uA | 134 | 92 | 171 | drive | extracted |
+| run_current | at most 500 uA, typical | 422 |  |  | wake | extracted |
+| pd_current | at most 2 uA, fast |  |  | 0.75 | pd | extracted |
 | function, CLK frequency | 3.7 to 4.1 MHz | 3.895 | 3.880 | 3.913 | wake | extracted |
-| function_mismatch | 3.7 to 4.1 MHz | 3.891 to 3.903 | 3.873 to 3.889 | 3.909 to 3.919 | wake | extracted |
-| glitch_free, narrowest CLK phase | at least 50 ns | 119.3 | 115.5 | 125.0 | wake | extracted |
-| glitch_free_mismatch | at least 50 ns | 116.2 | 109.0 | 120.5 | wake | extracted |
-| model_agree, model against transistor wake-up, 30 pF | at most 15% | 2.3 | 5.0 | 2.5 | model | extracted |
+| function_mismatch | 3.7 to 4.1 MHz | 3.890 to 3.899 | 3.873 to 3.885 | 3.909 to 3.915 | wake | extracted |
+| glitch_free, narrowest CLK phase | at least 50 ns | 121.2 | 115.6 | 125.0 | wake | extracted |
+| glitch_free_mismatch | at least 50 ns | 117.9 | 110.8 | 121.9 | wake | extracted |
+| model_agree, model against transistor wake-up, 30 pF | at most 15% | 3.2 | 5.3 | 0.9 | model | extracted |
+| logic_bench, failed checks around the model | 0 | 0 | | | logic | RTL, Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | reset | RTL, Icarus |
-| duty (stretch), ten mismatch samples | 45 to 55% | 46.6 to 49.2 | | | duty | extracted |
+| flow_violations, routing, DRC and antenna | 0 | 0 | | | flow | routed |
+| flow_setup_slow and flow_hold_slow | at least 0 ns | | 72.763 and 0.646 | | flow | routed |
+| flow_setup_fast and flow_hold_fast | at least 0 ns | | | 74.136 and 0.194 | flow | routed |
+| duty (stretch), ten mismatch samples | 45 to 55% | 47.4 to 50.1 | | | duty | extracted |
 | run_current_low (stretch) | at most 300 uA | 422 (unmet) | | | wake | extracted |
-| core_neg_res, the core alone (signoff/iw_core.toml) | at most -300 ohm | -632 | -558 | -555 | core_zpin | extracted |
+| core_neg_res, the core alone (signoff/iw_core.toml) | at most -300 ohm | -628 | -558 | -555 | core_zpin | extracted |
 | trip_window, project row, ten samples | 1.51 to 1.59 V | | 1.535 to 1.579 | 1.540 to 1.579 | trip | schematic |
-| ramp_difference_cold, project row, -40 C | at most 2 us | tt: 0.75 (1.62 V), 0.69 (1.98 V) | ss 1.98 V: 0.80 | ff: 0.65 (1.62 V), 0.84 (1.98 V) | ramp | schematic |
+| ramp_difference_cold, project row, -40 C | at most 2 us | tt: 0.84 (1.62 V), 0.79 (1.98 V) | ss 1.98 V: 0.88 | ff: 0.74 (1.62 V), 0.96 (1.98 V) | ramp | schematic |
 | pd_after_run_slow, project row | at most 2 uA | | 0.008 | | pd | schematic |
 | kick_caplow, project row, ss -40 C, res high, cap low | at most -40 dB | | -139 | | kick | schematic |
 | neg_res_caplow, project row, same corner | at most -300 ohm | | -674 | | zpin | schematic |
 
+The four planted faults (tests/faults) were each caught in that run: the limiter tail's missing
+via by the core's LVS, Cc on the twin resistor by kick_caplow, the wide R1 by neg_res_caplow and the
+short count by logic_bench. The slow flow corner is ss at 100 C and the fast ff at -40 C; the flow
+also prints the slack at cold ss and hot ff (doc/qualifier.md). signoff/pending holds no open item.
+
 The real-number model (model/iw_xo.sv), its agreement with the transistors and its real-crystal
 projection are described in doc/model.md, and the qualifier, its testbench and its flow in
-doc/qualifier.md. The kick residual
-of -139 dB is the floor that the kick deck puts on a residual below 1 nV, under the solver's
-tolerance; where it reads -87 to -99 dB the pin has a residual of some microvolts. CLK runs below
-4 MHz because the Q 50 bench resonator is pulled much further by the pin's reactance than a real
-crystal would be. The crossings of the specification's ranges are recorded in doc/crossings.md.
-The open items, with their reasons, are in signoff/pending, which `make test` prints.
+doc/qualifier.md. The kick residual of -139 dB is the floor that the kick deck puts on a residual
+below 1 nV, under the solver's tolerance; where it reads -99 dB the pin has a residual of some
+microvolts. CLK runs below 4 MHz because the Q 50 bench resonator is pulled much further by the
+pin's reactance than a real crystal would be. The worst wake-up, 19.08 us in a slow mismatch
+sample, comes from a FIRE step that reaches the pin before it has risen to its DC level
+(the design review's fire-before-bias row). The crossings of the specification's ranges are
+recorded in doc/crossings.md. Open items, with their reasons, go in signoff/pending, which
+`make test` prints.
 
 ## Use
 

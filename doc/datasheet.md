@@ -102,60 +102,67 @@ gives READY 13.41 us after EN.
 ## Performance
 
 Every figure in this table comes from `signoff run`, as `make test` ran it in CI on a clean clone
-of revision 3647d9b (1724 s on 8 cores), on all four configurations in signoff/. The limits are
-the specification's, and the last five rows are the project's own. Min and Max are the extremes
-of that run's figures over the three corners (typical: tt, 1.8 V, 27 C; slow: ss, 1.62 V, -40 C,
-resistors and capacitors high; fast: ff, 1.98 V, 85 C, low). A mismatch row runs ten fixed-seed
-samples at each corner, and its figures are the worst sample at each corner, since the run
-reports no other. Typ is the typical corner.
+of revision 63e1d1d (1639 s on 8 cores), on all four configurations in signoff/, which all ended
+SIGNOFF PASS. The limits are the specification's, and the last five rows are the project's own.
+Min and Max are the extremes of that run's figures over the three corners (typical: tt, 1.8 V,
+27 C; slow: ss, 1.62 V, -40 C, resistors and capacitors high; fast: ff, 1.98 V, 85 C, low). A
+mismatch row runs ten fixed-seed samples at each corner, and its figures are the worst sample at
+each corner. Typ is the typical corner.
 
 | Row | Condition | Limit | Min | Typ | Max | Netlist |
 |---|---|---|---|---|---|---|
 | neg_res | Re(Zpin) at 4 MHz, 30 pF, small-signal | at most -300 ohm | -627 | -627 | -553 | extracted |
-| neg_res_mismatch | the same, ten samples | at most -300 ohm | -568 | -568 | -472 | extracted |
-| no_parasitic | kick residual 1 to 2 us after a 10 mV step, no resonator, 30 pF | at most -40 dB | -139 | -87 | -87 | extracted |
-| no_parasitic_mismatch | the same, ten samples | at most -40 dB | -99 | -87 | -87 | extracted |
-| ref_stability | phase margin of the reference loop | at least 45 deg | 56.6 | 64.2 | 69.1 | extracted |
-| ref_startup | reference start-up, worst of 1 us and 100 us ramps and an enable | at most 2 us | 1.18 | 1.18 | 1.30 | extracted |
-| wake_settled | EN to READY, first enable and re-enable, 100 ohm, 30 pF | at most 25 us | 12.93 | 13.85 | 14.95 | extracted |
-| wake_mismatch | the same, ten samples | at most 25 us | 13.31 | 14.26 | 16.54 | extracted |
-| wake_ramp_1us | supply at 1.62 V to READY, 1 us ramp | at most 25 us | 12.72 | 12.92 | 13.92 | extracted |
-| wake_ramp_20us | supply at 1.62 V to READY, 20 us ramp | at most 25 us | 12.39 | 12.75 | 13.49 | extracted |
+| neg_res_mismatch | the same, ten samples | at most -300 ohm | -570 | -570 | -478 | extracted |
+| no_parasitic | kick residual 1 to 2 us after a 10 mV step, no resonator, 30 pF | at most -40 dB | -139 | -139 | -139 | extracted |
+| no_parasitic_mismatch | the same, ten samples | at most -40 dB | -139 | -99 | -99 | extracted |
+| ref_stability | phase margin of the reference loop | at least 45 deg | 56.6 | 64.2 | 69.0 | extracted |
+| ref_startup | reference start-up, worst of 1 us and 100 us ramps and an enable | at most 2 us | 1.18 | 1.18 | 1.31 | extracted |
+| wake_settled | EN to READY, first enable and re-enable, 100 ohm, 30 pF | at most 25 us | 12.98 | 13.97 | 14.99 | extracted |
+| wake_mismatch | the same, ten samples | at most 25 us | 13.32 | 14.20 | 19.08 | extracted |
+| wake_ramp_1us | supply at 1.62 V to READY, 1 us ramp | at most 25 us | 12.76 | 12.96 | 13.96 | extracted |
+| wake_ramp_20us | supply at 1.62 V to READY, 20 us ramp | at most 25 us | 12.45 | 12.79 | 13.54 | extracted |
 | ramp_difference | between the two ramps | at most 2 us | 0.17 | 0.17 | 0.42 | extracted |
-| ramp_difference_mismatch | the same, ten samples | at most 2 us | 0.57 | 0.65 | 1.30 | extracted |
+| ramp_difference_mismatch | the same, ten samples | at most 2 us | 0.40 | 0.46 | 1.13 | extracted |
 | startup_once | FIRE edges in each enable period | exactly 1 | 1 | 1 | 1 | extracted |
 | startup_once_mismatch | the same, ten samples | exactly 1 | 1 | 1 | 1 | extracted |
-| peak_current | resonator current, 50 ohm, 5 and 30 pF, enable to 5 us after disable | at most 250 uA | 95 | 139 | 170 | extracted |
+| peak_current | resonator current, 50 ohm, 5 and 30 pF, enable to 5 us after disable | at most 250 uA | 92 | 134 | 171 | extracted |
 | run_current | supply current with CLK running and loaded, typical only | at most 500 uA | | 422 | | extracted |
 | pd_current | supply current with EN low, fast corner only | at most 2 uA | | | 0.75 | extracted |
 | function_typical | CLK frequency over 16 periods, typical only | 3.7 to 4.1 MHz | | 3.895 | | extracted |
 | function | the same at every corner | 3.7 to 4.1 MHz | 3.880 | 3.895 | 3.913 | extracted |
-| function_mismatch | the same, ten samples (both ends) | 3.7 to 4.1 MHz | 3.873 | 3.891 to 3.903 | 3.919 | extracted |
-| glitch_free | narrowest CLK phase from enable to the end of the run | at least 50 ns | 115.5 | 119.3 | 125.0 | extracted |
-| glitch_free_mismatch | the same, ten samples | at least 50 ns | 109.0 | 116.2 | 120.5 | extracted |
-| model_agree | the model's wake-up error against the transistors | at most 15% | 2.3 (typical) | 5.0 (slow) | 2.5 (fast) | model against extracted core, CI run of the model's revision |
-| logic_bench | failed checks of the qualifier's testbench around the model | 0 | not yet run | | | RTL |
-| logic_reset | unknown outputs after reset, Icarus | 0 | 0 | | | RTL, CI run of the model's revision |
-| flow_violations | routing, DRC and antenna violations of the qualifier | 0 | not yet run | | | routed |
-| flow_setup_slow | worst setup slack, slow, 5% derate | at least 0 ns | not yet run | | | routed |
-| flow_hold_slow | worst hold slack, slow, 5% derate | at least 0 ns | not yet run | | | routed |
-| flow_setup_fast | worst setup slack, fast, 5% derate | at least 0 ns | not yet run | | | routed |
-| flow_hold_fast | worst hold slack, fast, 5% derate | at least 0 ns | not yet run | | | routed |
-| duty (stretch) | CLK duty cycle, ten samples at typical (both ends) | 45 to 55% | 46.6 | | 49.2 | extracted |
+| function_mismatch | the same, ten samples (both ends) | 3.7 to 4.1 MHz | 3.873 | 3.890 to 3.899 | 3.915 | extracted |
+| glitch_free | narrowest CLK phase from enable to the end of the run | at least 50 ns | 115.6 | 121.2 | 125.0 | extracted |
+| glitch_free_mismatch | the same, ten samples | at least 50 ns | 110.8 | 117.9 | 121.9 | extracted |
+| model_agree | the model's wake-up error against the transistors, 30 pF | at most 15% | 0.9 (fast) | 3.2 | 5.3 (slow) | model against extracted core |
+| logic_bench | failed checks of the qualifier's testbench around the model | 0 | | 0 | | RTL, Icarus |
+| logic_reset | unknown outputs after reset, Icarus | 0 | | 0 | | RTL, Icarus |
+| flow_violations | routing, DRC and antenna violations of the qualifier | 0 | | 0 | | routed |
+| flow_setup_slow | worst setup slack, ss 100 C 1.60 V, 5% derate | at least 0 ns | | | 72.763 | routed |
+| flow_hold_slow | worst hold slack, ss 100 C 1.60 V, 5% derate | at least 0 ns | | | 0.646 | routed |
+| flow_setup_fast | worst setup slack, ff -40 C 1.95 V, 5% derate | at least 0 ns | | | 74.136 | routed |
+| flow_hold_fast | worst hold slack, ff -40 C 1.95 V, 5% derate | at least 0 ns | | | 0.194 | routed |
+| duty (stretch) | CLK duty cycle, ten samples at typical (both ends) | 45 to 55% | 47.4 | | 50.1 | extracted |
 | run_current_low (stretch) | supply current, typical only | at most 300 uA | | 422 (unmet) | | extracted |
-| core_neg_res (project) | Re(Zpin) of the core alone, on the core configuration's own extraction | at most -300 ohm | -632 | -632 | -555 | extracted |
+| core_neg_res (project) | Re(Zpin) of the core alone, on the core configuration's own extraction | at most -300 ohm | -628 | -628 | -555 | extracted |
 | trip_window (project) | rising supply trip, ten samples at slow and fast (both ends) | 1.51 to 1.59 V | 1.535 | | 1.579 | schematic |
-| ramp_difference_cold (project) | ramp difference at -40 C: tt 1.62 and 1.98 V, ss 1.98 V, ff 1.62 and 1.98 V | at most 2 us | 0.65 | | 0.84 | schematic |
+| ramp_difference_cold (project) | ramp difference at -40 C: tt 1.62 and 1.98 V, ss 1.98 V, ff 1.62 and 1.98 V | at most 2 us | 0.74 | | 0.96 | schematic |
 | pd_after_run_slow (project) | power-down current after a run to READY, slow only | at most 2 uA | | | 0.008 | schematic |
 | kick_caplow (project) | kick residual at ss, -40 C, resistors high, MIM low | at most -40 dB | | | -139 | schematic |
 
 A kick residual of -139 dB is the floor that the kick deck puts under a residual below 1 nV. CLK
 runs below 4 MHz because the Q 50 bench resonator is pulled much further by the pin's reactance
 than a real crystal would be. In CI the core configuration (signoff/iw_core.toml) also found no
-DRC error and an LVS match on the drawn core.
+DRC error and an LVS match on the drawn core, and the four planted faults were each caught.
 
-The model, logic and flow rows stand in signoff/pending until their benches exist. They have
-not run, and no figure is given for them.
+The worst wake-up, 19.08 us, is the re-enable of one mismatch sample at slow. There XTAL rises
+through 0.3 V, on its way to its DC level, only 6.8 us after EN, and FIRE comes 2 us earlier, so
+the kick is mostly lost and the oscillation starts from a few millivolts. At the slow corner without mismatch
+XTAL reaches 0.3 V 4.1 us after EN and FIRE comes at 5.2 us. A host that enables the macro cold
+at the low supply should allow for the full 25 us.
+
+The qualifier's slack at the kit's cold ss (-40 C, 1.60 V) and hot ff (100 C, 1.95 V) files, which
+the flow prints without a row, was 72.447 and 74.175 ns for setup and 0.657 and 0.208 ns for hold
+in the same run.
 
 ## Pin impedance against frequency
 
@@ -232,7 +239,5 @@ makes the extracted Re(Zpin) slightly pessimistic and the extracted kick slightl
 
 ## Open items
 
-signoff/pending lists every open item with its reason. The real-number model and its agreement
-row, the qualifier's testbench around the model, its reset test and its flow run are not built
-yet, and nor are two of the four planted faults. The 300 uA running-current stretch row is not
-met (422 uA).
+signoff/pending lists every open item with its reason, and it holds none. The 300 uA
+running-current stretch row is not met (422 uA), and the stretch rows gate nothing.

@@ -43,7 +43,8 @@ extracted core with the schematic squarer and the RTL qualifier:
 | squarer thresholds, wide / narrow | +20.6, -20.3 mV / +6.4, -6.3 mV |
 
 The same run gave err_pct = 5.3% at slow (model 14.20 us, transistors 15.00 us) and 0.9% at
-fast (12.87 us, 12.98 us). @CI_MODEL@
+fast (12.87 us, 12.98 us). The CI run of revision 63e1d1d (`make test` on a clean clone) gave
+the same three figures and the same 30 pF projection.
 
 The wake-up is set by the start, the hold and the count. The kick already leaves about 60 mV at
 D, three times the wide threshold, so the growth adds less than a period. The model's swing at D
