@@ -22,7 +22,7 @@ if {[catch {
         puts "slack $corner hold [format %.4f [worst_slack -corner $corner -min]]"
     }
 
-    # Design rules over both corners. The fanout count crashes this OpenROAD (signal 11 in
+    # Design rules over every corner. The fanout count crashes this OpenROAD (signal 11 in
     # CheckFanouts), and the kit's cells set no fanout limit, so only slew and capacitance are read.
     puts "limits slew [sta::max_slew_violation_count]"
     puts "limits capacitance [sta::max_capacitance_violation_count]"
