@@ -28,8 +28,8 @@ Verilator for d_cosim.
 
 ## Verification
 
-Each figure below is from `signoff sim` of the bench on this revision's RTL (Icarus 13.0, the
-model at its typical parameters).
+Each figure below is from the CI run of revision 63e1d1d (`make test` on a clean clone, Icarus
+13.0, the model at its typical parameters).
 
 | Bench | What it runs | Result |
 |---|---|---|
@@ -47,12 +47,12 @@ the following:
 - EN and FIRE glitch low for 1, 5, 20, 60, 120 and 200 ns, in a high phase, in a low phase and across a CLKRAW rise.
 
 FIRE glitches are cut into the wire between the model and the qualifier. The planted fault
-tests/faults/qualifier_count_short.patch (one count short) gives failures = 80 on the same bench,
-with every wake-up released on the 34th edge.
+tests/faults/qualifier_count_short.patch (one count short) gave failures = 80 when the logic bench
+ran on a patched copy with `signoff sim`, with every wake-up released on the 34th edge, and the
+faults check of the CI run caught it.
 
-The whole-circuit wake bench (`signoff sim signoff/iriwake.toml wake --corner typical`, extracted
-core, RTL through d_cosim) gave t_ready_us of 13.368 and 13.847, min_pulse_ns = 119.31 and
-clk_mhz = 3.8954 with this RTL.
+In the same run the whole-circuit wake bench at typical (extracted core, RTL through d_cosim)
+gave t_ready_us of 13.97 and 13.41, min_pulse_ns = 121.24 and clk_mhz = 3.8955 with this RTL.
 
 ## Layout flow
 
@@ -78,8 +78,8 @@ gate through its latch in the low phase, so hold and removal from them are not t
 an EN or FIRE edge within the latch's setup window of a CLKRAW rise is still a metastability
 hazard for the gate, which no timing check can cover.
 
-`signoff sim` of the flow bench on this revision (61 cells, 748 um2 on a 60 x 60 um die, about
-70 s on two threads) gave the following.
+The flow bench in the same CI run (61 cells, 748 um2 on a 60 x 60 um die, about 80 s on two
+threads when run alone) gave the following.
 
 | Figure | Slow | Fast | Cold ss (-40 C, 1.60 V) | Hot ff (100 C, 1.95 V) |
 |---|---|---|---|---|
