@@ -1,4 +1,4 @@
-# Runs every unit test file in this folder; exits non-zero on any failure
+# Runs every unit test file in this folder; exits non-zero on any failure or file error
 package require tcltest
 namespace import ::tcltest::*
 configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
@@ -10,10 +10,18 @@ proc ::tcltest::cleanupTestsHook {} {
         set ::count($key) $numTests($key)
     }
 }
-runAllTests
+
+# runAllTests returns 1 when a file failed to load as well as on a failed test, which the
+# counts alone do not show
+set broken [runAllTests]
 if {$count(Total) == 0} {
     puts "unit: no test ran"
     exit 1
 }
+if {$broken && $count(Failed) == 0} {
+    puts "unit: a test file did not load"
+    puts "unit: $count(Passed) passed, 1 failed"
+    exit 1
+}
 puts "unit: $count(Passed) passed, $count(Failed) failed"
-exit [expr {$count(Failed) > 0}]
+exit [expr {$broken || $count(Failed) > 0}]
