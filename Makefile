@@ -4,6 +4,8 @@ CELLS := iw_bias iw_amp iw_limiter iw_startup iw_squarer
 BUILD := build
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+# xschem and the benches read the kit's place from the environment
+export PDK_ROOT PDK
 export HOME ?= /tmp
 
 .PHONY: setup all netlists cosim layout test unit signoff wake pending crossings projection clean
