@@ -148,7 +148,9 @@ C {lab_pin.sym} 1300 -130 0 0 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1300 -70 0 0 {name=l43 sig_type=std_logic lab=NBL}
 C {lab_pin.sym} 1300 -10 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} -1270 -100 0 0 {name=MI1 model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1}
+T {minimum: drives gates only} -1200 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -1270 -240 0 0 {name=MI2 model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1}
+T {minimum, twice MI1 for the pfet} -1200 -230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -220 0 0 {name=M3[24:0] model=nfet_01v8 spiceprefix=X W=6 L=0.5 nf=2 mult=1}
 C {sky130_fd_pr/res_high_po.sym} 0 -640 2 0 {name=R2[4:0] model=res_high_po spiceprefix=X W=1.41 L=38 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} -20 -100 0 0 {name=MI3[24:0] model=nfet_01v8 spiceprefix=X W=12 L=6 nf=1 mult=1}
@@ -162,10 +164,14 @@ C {sky130_fd_pr/res_high_po.sym} 700 -320 2 0 {name=RRE model=res_high_po spicep
 C {sky130_fd_pr/nfet_01v8.sym} 230 -100 0 0 {name=MPD model=nfet_01v8 spiceprefix=X W=0.42 L=8 nf=1 mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} -1020 -100 0 0 {name=MNT model=nfet_01v8 spiceprefix=X W=4 L=1 nf=1 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} -1020 -560 0 0 {name=MPR model=pfet_01v8 spiceprefix=X W=16 L=4 nf=1 mult=1}
+T {W/L 4 at L = 4: a large gate for the 1:1 copy} -950 -550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -680 -500 0 0 {name=MPS model=pfet_01v8 spiceprefix=X W=16 L=4 nf=1 mult=1}
+T {as MPR, long against Early error} -610 -490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -680 -100 0 0 {name=MND model=nfet_01v8 spiceprefix=X W=12 L=6 nf=1 mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} -870 -590 0 0 {name=MPO model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1}
+T {minimum: holds a gate node} -800 -580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -520 -100 0 0 {name=MNO model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1}
+T {minimum: holds a gate node} -450 -90 0 0 0.2 0.2 {}
 C {capa.sym} 1300 -640 0 0 {name=CW_D value=30f m=1 lvs_ignore=open}
 C {capa.sym} 1300 -520 0 0 {name=CW_DREF value=20f m=1 lvs_ignore=open}
 C {capa.sym} 1300 -400 0 0 {name=CW_XTAL value=100f m=1 lvs_ignore=open}

@@ -39,10 +39,12 @@ N 220 -160 380 -160 {lab=IREF}
 N 220 -160 220 -130 {lab=IREF}
 N 380 -160 380 -130 {lab=IREF}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -100 2 1 {name=MS model=nfet_01v8 spiceprefix=X W=4 L=0.15 nf=1 mult=1}
+T {W = 4 at minimum L: a few mV at 10 uA with full gate drive} 230 -90 0 0 0.2 0.2 {}
 T {carries IREF above about 1.5 V} 20 -250 0 0 0.25 0.25 {}
 C {lab_pin.sym} 180 -100 0 0 {name=l5 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 220 -100 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 1 {name=MSP model=pfet_01v8 spiceprefix=X W=8 L=0.15 nf=1 mult=1}
+T {twice MS for the pfet, which carries it alone at low supply} 430 -90 0 0 0.2 0.2 {}
 T {carries it at low supply, where the
 nfet cannot pass the diode level} 410 -60 0 0 0.25 0.25 {}
 C {lab_pin.sym} 420 -100 0 1 {name=l7 sig_type=std_logic lab=ENB}

@@ -63,10 +63,12 @@ T {one NB unit, 10 uA} 300 80 0 0 0.25 0.25 {}
 
 T {hysteresis: current steered into the side that is low} 40 200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 100 300 0 0 {name=M7 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
+T {minimum: steers under 2 uA} 170 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 270 0 1 {name=l17 sig_type=std_logic lab=LEFT}
 C {lab_pin.sym} 80 300 0 0 {name=l18 sig_type=std_logic lab=CLKRAW}
 C {lab_pin.sym} 120 300 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 1 {name=M8 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
+T {minimum, as M7} 430 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 270 0 0 {name=l20 sig_type=std_logic lab=RIGHT}
 C {lab_pin.sym} 420 300 0 1 {name=l21 sig_type=std_logic lab=GATE_OUT}
 C {lab_pin.sym} 380 300 0 0 {name=l22 sig_type=std_logic lab=VSS}
@@ -77,6 +79,7 @@ N 380 360 380 330 {}
 N 250 360 250 380 {}
 C {lab_pin.sym} 250 360 0 1 {name=l23 sig_type=std_logic lab=STEER}
 C {sky130_fd_pr/nfet_01v8.sym} 230 410 0 0 {name=M9 model=nfet_01v8 spiceprefix=X W=1 L=0.5 nf=1 mult=1}
+T {L = 0.5 against leakage, as M2} 300 420 0 0 0.2 0.2 {}
 C {lab_pin.sym} 210 410 0 0 {name=l24 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 250 410 0 1 {name=l25 sig_type=std_logic lab=VSS}
 N 250 440 250 460 {}
@@ -90,6 +93,7 @@ C {lab_pin.sym} 250 510 0 1 {name=l28 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 250 540 0 1 {name=l29 sig_type=std_logic lab=VSS}
 T {0.55 uA, 10 mV} 60 560 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 380 510 0 0 {name=M11 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
+T {minimum: 1.4 uA drops a few mV} 450 520 0 0 0.2 0.2 {}
 C {lab_pin.sym} 360 510 0 0 {name=l30 sig_type=std_logic lab=READY_B}
 C {lab_pin.sym} 400 510 0 1 {name=l31 sig_type=std_logic lab=VSS}
 N 400 540 400 580 {}
@@ -100,9 +104,11 @@ C {lab_pin.sym} 400 610 0 1 {name=l34 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 400 640 0 1 {name=l35 sig_type=std_logic lab=VSS}
 T {1.4 uA more until READY, 40 mV in all} 440 620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 300 0 0 {name=M13 model=pfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
+T {minimum inverter, one gate load} 670 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 270 0 1 {name=l36 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 620 300 0 1 {name=l37 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 600 420 0 0 {name=M14 model=nfet_01v8 spiceprefix=X W=0.65 L=0.15 nf=1 mult=1}
+T {minimum, as M13} 670 430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 420 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 620 450 0 1 {name=l39 sig_type=std_logic lab=VSS}
 N 620 330 620 390 {}
@@ -114,12 +120,14 @@ C {lab_pin.sym} 560 360 0 0 {name=l41 sig_type=std_logic lab=READY}
 
 T {gain stage: mirror to a single-ended OUT} 820 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -280 0 0 {name=M15 model=pfet_01v8 spiceprefix=X W=24 L=0.15 nf=12 mult=1}
+T {as M5: a 1:1 copy of LEFT} 970 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -310 0 1 {name=l42 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 880 -280 0 0 {name=l43 sig_type=std_logic lab=LEFT}
 C {lab_pin.sym} 920 -280 0 1 {name=l44 sig_type=std_logic lab=VDD}
 N 920 -250 920 -190 {}
 C {lab_pin.sym} 920 -220 0 1 {name=l45 sig_type=std_logic lab=MIRROR_TOP}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -160 0 0 {name=M17 model=pfet_01v8 spiceprefix=X W=24 L=0.15 nf=12 mult=1}
+T {cascode, the size of M15} 970 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -160 0 0 {name=l46 sig_type=std_logic lab=COMMON}
 C {lab_pin.sym} 920 -160 0 1 {name=l47 sig_type=std_logic lab=VDD}
 T {COMMON sets Vsd near the diode's} 700 -140 0 0 0.25 0.25 {}
@@ -133,15 +141,18 @@ N 860 -20 860 -90 {}
 N 860 -90 920 -90 {}
 C {lab_pin.sym} 1000 -90 0 1 {name=l48 sig_type=std_logic lab=MIRROR}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -20 0 0 {name=M19 model=nfet_01v8 spiceprefix=X W=1 L=1 nf=1 mult=1}
+T {W = 1 L = 1: a few uA, some output resistance} 970 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -20 0 1 {name=l49 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 10 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -280 0 0 {name=M16 model=pfet_01v8 spiceprefix=X W=24 L=0.15 nf=12 mult=1}
+T {as M6: a 1:1 copy of RIGHT} 1170 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -310 0 1 {name=l51 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1080 -280 0 0 {name=l52 sig_type=std_logic lab=RIGHT}
 C {lab_pin.sym} 1120 -280 0 1 {name=l53 sig_type=std_logic lab=VDD}
 N 1120 -250 1120 -190 {}
 C {lab_pin.sym} 1120 -220 0 1 {name=l54 sig_type=std_logic lab=OUT_TOP}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 -160 0 0 {name=M18 model=pfet_01v8 spiceprefix=X W=24 L=0.15 nf=12 mult=1}
+T {cascode, the size of M16} 1170 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 -160 0 0 {name=l55 sig_type=std_logic lab=COMMON}
 C {lab_pin.sym} 1120 -160 0 1 {name=l56 sig_type=std_logic lab=VDD}
 N 1120 -130 1120 -90 {}
@@ -150,9 +161,11 @@ N 1120 -90 1260 -90 {}
 N 1260 -90 1260 -130 {}
 C {lab_pin.sym} 1190 -90 0 1 {name=l57 sig_type=std_logic lab=OUT}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -20 0 0 {name=M20 model=nfet_01v8 spiceprefix=X W=1 L=1 nf=1 mult=1}
+T {as M19, so OUT is balanced at zero input} 1170 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -20 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 10 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -160 0 0 {name=M21 model=pfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1}
+T {minimum: holds a node} 1310 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1260 -190 0 1 {name=l60 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1220 -160 0 0 {name=l61 sig_type=std_logic lab=EN}
 C {lab_pin.sym} 1260 -160 0 1 {name=l62 sig_type=std_logic lab=VDD}
@@ -160,10 +173,12 @@ T {holds OUT high while off} 1290 -130 0 0 0.25 0.25 {}
 
 T {threshold stage} 1380 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -280 0 0 {name=M22 model=pfet_01v8 spiceprefix=X W=12 L=0.15 nf=6 mult=1}
+T {half of M5: with M23 the mean of both sides} 1470 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -310 0 1 {name=l63 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1380 -280 0 0 {name=l64 sig_type=std_logic lab=LEFT}
 C {lab_pin.sym} 1420 -280 0 1 {name=l65 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -280 0 1 {name=M23 model=pfet_01v8 spiceprefix=X W=12 L=0.15 nf=6 mult=1}
+T {half of M6} 1630 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1580 -310 0 0 {name=l66 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1620 -280 0 1 {name=l67 sig_type=std_logic lab=RIGHT}
 C {lab_pin.sym} 1580 -280 0 0 {name=l68 sig_type=std_logic lab=VDD}
@@ -174,6 +189,7 @@ N 1580 -230 1580 -250 {}
 N 1500 -230 1500 -190 {}
 C {lab_pin.sym} 1500 -230 0 1 {name=l69 sig_type=std_logic lab=STAGE_TOP}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -160 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=24 L=0.15 nf=12 mult=1}
+T {cascode, the size of M18} 1550 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 -160 0 0 {name=l70 sig_type=std_logic lab=COMMON}
 C {lab_pin.sym} 1500 -160 0 1 {name=l71 sig_type=std_logic lab=VDD}
 N 1500 -130 1500 -50 {}
@@ -186,6 +202,7 @@ T {twin of M19, trips at its Vgs} 1540 20 0 0 0.25 0.25 {}
 
 T {output gate, closed while EN is low} 1760 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -280 0 0 {name=M25 model=pfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
+T {minimum NAND gate with M26 to M28} 1870 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -310 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 -280 0 0 {name=l77 sig_type=std_logic lab=STAGE}
 C {lab_pin.sym} 1820 -280 0 1 {name=l78 sig_type=std_logic lab=VDD}
@@ -217,6 +234,7 @@ C {lab_pin.sym} 2120 -230 0 1 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 -200 0 1 {name=l90 sig_type=std_logic lab=VDD}
 T {long to cut leakage while off} 2170 -190 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 -80 0 0 {name=M30 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
+T {minimum: one gate load in the qualifier} 2170 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2120 -80 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 -50 0 1 {name=l92 sig_type=std_logic lab=VSS}
 N 2120 -170 2120 -110 {}
