@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
-# Figures of the enable-gap and disable-phase sweeps from ngspice wrdata tables.
-# usage: tclsh benches/sweeps/measure_sweeps.tcl gap|lock|phase ?folder?
+# Figures of the enable-gap, disable-phase and supply-dip sweeps from ngspice wrdata tables.
+# usage: tclsh benches/sweeps/measure_sweeps.tcl gap|lock|phase|dip ?folder?
 #        tclsh benches/sweeps/measure_sweeps.tcl points LOCK_TABLE VDD
 
 source [file join [file dirname [file normalize [info script]]] .. measure.tcl]
@@ -182,6 +182,57 @@ proc sweeps::phase {table vdd} {
     return [list $figures {} {}]
 }
 
+# A supply dip while running: its depth, what FIRE and READY do, and CLK over the whole run. The
+# dip is where the supply lies more than 10 mV below its starting value.
+proc sweeps::dip {table vdd} {
+    set time [measure::column $table time]
+    set supply [measure::column $table supply]
+    set level [measure::half $vdd]
+    set edge [expr {[lindex $supply 0] - 0.01}]
+    set start [lindex [measure::crossings $time $supply $edge fall] 0]
+    if {$start eq ""} { error "the supply does not dip" }
+    set back [measure::first_after [measure::crossings $time $supply $edge rise] $start]
+    if {$back eq ""} { error "the supply does not return from its dip" }
+    set bottom [tcl::mathfunc::min {*}$supply]
+    set fire [measure::column $table fire]
+    set ready [measure::column $table ready]
+    set ready_rises [measure::crossings $time $ready $level rise]
+    set first [lindex $ready_rises 0]
+    if {$first eq "" || $first > $start} { error "READY does not rise before the dip" }
+    set fire_falls [measure::crossings $time $fire $level fall]
+    set ready_falls [measure::crossings $time $ready $level fall]
+    set figures [list dip_mv [expr {([lindex $supply 0] - $bottom) * 1e3}] \
+        fire_falls [llength $fire_falls] ready_falls [llength $ready_falls]]
+    set errors {}
+
+    # a dropped FIRE must rise again, and READY return after a full count
+    if {[llength $fire_falls] > 0} {
+        set refire [measure::first_after [measure::crossings $time $fire $level rise] [lindex $fire_falls 0]]
+        if {$refire eq ""} {
+            lappend errors "FIRE does not rise again after the dip"
+        } else {
+            lappend figures refire_us [expr {($refire - $back) * 1e6}]
+        }
+    }
+    if {[llength $ready_falls] > 0} {
+        set again [measure::first_after $ready_rises [lindex $ready_falls 0]]
+        if {$again eq ""} {
+            lappend errors "READY does not return after the dip"
+        } else {
+            lappend figures ready_again_us [expr {($again - $back) * 1e6}]
+        }
+    }
+
+    set clock [measure::column $table clk]
+    if {[catch {measure::narrowest_phase [measure::crossings $time $clock $level rise] \
+            [measure::crossings $time $clock $level fall]} narrowest]} {
+        lappend errors "CLK: $narrowest"
+    } else {
+        lappend figures min_pulse_ns [expr {$narrowest * 1e9}]
+    }
+    return [list $figures $errors {}]
+}
+
 proc sweeps::main {argv} {
     lassign $argv bench folder supply
     if {$bench eq "points"} {
@@ -194,7 +245,7 @@ proc sweeps::main {argv} {
     }
     if {![info exists ::env(SIGNOFF_VDD)]} { error "SIGNOFF_VDD unset" }
     set vdd $::env(SIGNOFF_VDD)
-    if {$bench ni {gap lock phase}} { error "unknown bench '$bench'" }
+    if {$bench ni {gap lock phase dip}} { error "unknown bench '$bench'" }
     set result [$bench [measure::read_table [file join $folder $bench.txt]] $vdd]
     return [measure::report $result]
 }

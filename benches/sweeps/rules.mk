@@ -8,9 +8,9 @@ SUPPLY_typical := 1.8
 SUPPLY_slow := 1.62
 SUPPLY_fast := 1.98
 
-.PHONY: sweeps sweep-enable-gap sweep-disable-phase
+.PHONY: sweeps sweep-enable-gap sweep-disable-phase sweep-supply-dip
 
-sweeps: sweep-enable-gap sweep-disable-phase
+sweeps: sweep-enable-gap sweep-disable-phase sweep-supply-dip
 
 sweep-enable-gap: $(SWEEP_CORNERS:%=sweep-enable-gap-%)
 
@@ -28,6 +28,12 @@ sweep-disable-phase-%: all
 	    $(BUILD)/sweeps/lock_$*/spec/lock/$*/lock.txt $(SUPPLY_$*) > $(BUILD)/sweeps/falls_$*.txt
 	signoff sim $(SWEEPS) phase --corner $* --at fall=$$(cat $(BUILD)/sweeps/falls_$*.txt) \
 	    -j $(SWEEP_JOBS) --out $(BUILD)/sweeps/phase_$*
+
+# a 150 mV dip for 2 us while running, from each corner's supply and from 1.62 V hot
+DIP_CORNERS := slow,typical,fast,ss_hot_low_supply,ff_hot_low_supply
+
+sweep-supply-dip: all
+	signoff sim $(SWEEPS) dip --corner $(DIP_CORNERS) -j $(SWEEP_JOBS) --out $(BUILD)/sweeps/dip
 
 # Re(Zpin) and Im(Zpin) from 1 to 10 MHz at the three corners, on the extracted core
 ZPIN_CORNERS := typical slow fast

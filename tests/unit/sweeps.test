@@ -242,6 +242,72 @@ test phase-before-ready "an EN fall before READY fails" -body {
     sweeps::phase [measure::read_table $path] 1.8
 } -returnCodes error -match glob -result "READY does not rise before EN falls"
 
+# A 150 mV dip from 1.62 V at 20 us, 0.1 us edges, back at 22.2 us. FIRE rises at 4 us; READY at
+# 13 us. When it drops them, FIRE falls at 20.5 us and rises at 26.2 us, READY falls at 20.6 us and
+# returns at 35.2 us, and CLK stops between. The signals switch between 0 and 1.8 V, so with a
+# 1.62 V supply a 100 ns phase reads 100.1 ns at half the supply.
+proc dip_case {args} {
+    array set option {drop 1 supply {} ready {} clk {} header {time supply fire ready clk}}
+    array set option $args
+    if {$option(supply) eq ""} {
+        set option(supply) {{0.0 1.62} {20e-6 1.62} {20.1e-6 1.47} {22.1e-6 1.47} {22.2e-6 1.62}}
+    }
+    set raw [pulse_train 5e-6 250e-9 100e-9 47e-6]
+    if {$option(drop)} {
+        set fire [levels 0.0 4e-6 20.5e-6 26.2e-6]
+        if {$option(ready) eq ""} { set option(ready) [levels 0.0 13e-6 20.6e-6 35.2e-6] }
+        if {$option(clk) eq ""} { set option(clk) [concat [gated $raw 12.95e-6 20.55e-6] [lrange [gated $raw 35.15e-6 1] 1 end]] }
+    } else {
+        set fire [levels 0.0 4e-6]
+        if {$option(ready) eq ""} { set option(ready) [levels 0.0 13e-6] }
+        if {$option(clk) eq ""} { set option(clk) [gated $raw 12.95e-6 1] }
+    }
+    set signals [list $option(supply) $fire $option(ready) $option(clk)]
+    return [measure::read_table [write_table dip.txt $option(header) [lrange $signals 0 [expr {[llength $option(header)] - 2}]] 47e-6]]
+}
+
+test dip-dropped "a dip that drops FIRE and READY: depth, counts, refire, READY's return, narrowest phase" -body {
+    set result [sweeps::dip [dip_case] 1.62]
+    list [near [figure $result dip_mv] 150.0 1e-6] [figure $result fire_falls] [figure $result ready_falls] \
+        [near [figure $result refire_us] 4.007 0.01] [near [figure $result ready_again_us] 13.007 0.01] \
+        [near [figure $result min_pulse_ns] 100.0 0.2] [lindex $result 1]
+} -result {1 1 1 1 1 1 {}}
+
+test dip-held "a dip that READY rides through: no falls, no refire" -body {
+    set result [sweeps::dip [dip_case drop 0] 1.62]
+    list [figure $result fire_falls] [figure $result ready_falls] [figure $result refire_us] \
+        [figure $result ready_again_us] [near [figure $result min_pulse_ns] 100.0 0.2]
+} -result {0 0 {} {} 1}
+
+test dip-depth-doubled "a 300 mV dip reads 300 mV" -body {
+    set supply {{0.0 1.8} {20e-6 1.8} {20.1e-6 1.5} {22.1e-6 1.5} {22.2e-6 1.8}}
+    near [figure [sweeps::dip [dip_case drop 0 supply $supply] 1.8] dip_mv] 300.0 1e-6
+} -result 1
+
+test dip-runt "a short CLK phase at the dip is the narrowest" -body {
+    set raw [pulse_train 5e-6 250e-9 100e-9 47e-6]
+    set clk [concat [gated $raw 12.95e-6 20.4e-6] [edge 20.5e-6 0.0 1.62] [edge 20.53e-6 1.62 0.0] \
+        [lrange [gated $raw 35.15e-6 1] 1 end]]
+    near [figure [sweeps::dip [dip_case clk $clk] 1.62] min_pulse_ns] 30.0 0.01
+} -result 1
+
+test dip-no-return "READY that does not return after the dip is an error" -body {
+    set result [sweeps::dip [dip_case ready [levels 0.0 13e-6 20.6e-6]] 1.62]
+    list [figure $result ready_again_us] [lindex $result 1]
+} -result {{} {{READY does not return after the dip}}}
+
+test dip-none "a table whose supply does not dip fails" -body {
+    sweeps::dip [dip_case drop 0 supply {{0.0 1.62} {47e-6 1.62}}] 1.62
+} -returnCodes error -result "the supply does not dip"
+
+test dip-late-ready "READY first rising after the dip fails" -body {
+    sweeps::dip [dip_case drop 0 ready [levels 0.0 30e-6]] 1.62
+} -returnCodes error -result "READY does not rise before the dip"
+
+test dip-no-column "a table without CLK fails" -body {
+    sweeps::dip [dip_case header {time supply fire ready}] 1.62
+} -returnCodes error -match glob -result "*no column clk*"
+
 test main-unknown "an unknown bench fails" -body {
     set ::env(SIGNOFF_VDD) 1.8
     sweeps::main [list nobench $folder]
