@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
 export HOME ?= /tmp
 
-.PHONY: setup all netlists cosim layout test unit signoff wake pending crossings projection clean
+.PHONY: setup all netlists cosim layout test unit signoff wake pending crossings projection logic-model clean
 
 all: netlists cosim layout
 
@@ -89,12 +89,17 @@ crossings: all
 	signoff sim benches/crossings/crossings.toml zpin kick trip refstart refloop squarer \
 	    --corner $(CROSSINGS) -j $(JOBS) --out $(BUILD)/crossings
 
-# the real-crystal projection at 5 and 30 pF and the three corners on the extracted core, outside CI
-# (doc/model.md); the model bench in CI runs 30 pF only
+# the real-crystal projection at 5 and 30 pF and the three corners on the extracted core, with its
+# plot (doc/model.md); CI runs the same bench and prints the same figures
 projection: all
-	MODEL_SHUNTS="5p 30p" signoff sim signoff/iriwake.toml model --corner typical,slow,fast \
+	signoff sim signoff/iriwake.toml model --corner typical,slow,fast \
 	    --samples 0 -j 3 --out $(BUILD)/projection
 	tclsh doc/plot_real_crystal.tcl $(BUILD)/projection doc/real_crystal.png
+
+# the logic bench's model parameters, written from a model-bench run at typical on the extracted core
+logic-model: all
+	signoff sim signoff/iriwake.toml model --corner typical --samples 0 --out $(BUILD)/logic-model
+	tclsh benches/logic/model_parameters.tcl $(BUILD)/logic-model benches/logic/model_typical.svh
 
 clean:
 	rm -rf $(BUILD)

@@ -9,7 +9,8 @@
 namespace eval icarus {
     variable benches {
         reset {testbench benches/logic/iw_qualifier_reset.sv sources {rtl/iw_qualifier.sv} figure unknowns}
-        logic {testbench benches/logic/iw_qualifier_logic.sv sources {model/iw_xo.sv rtl/iw_qualifier.sv} figure failures}
+        logic {testbench benches/logic/iw_qualifier_logic.sv sources {model/iw_xo.sv rtl/iw_qualifier.sv} figure failures
+            includes {benches/logic/model_typical.svh}}
     }
 }
 
@@ -52,14 +53,16 @@ proc icarus::run {bench args} {
         }
     }
     set files [concat $sources [list [dict get $setup testbench]] [cell_sources]]
-    foreach name $files {
+    set includes [expr {[dict exists $setup includes] ? [dict get $setup includes] : {}}]
+    foreach name [concat $files $includes] {
         if {![file readable $name]} { error "missing source $name" }
     }
+    set folders [lsort -unique [lmap name $includes { file dirname $name }]]
 
     file mkdir $folder
     set image [file join $folder $bench.vvp]
     file delete $image
-    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY= -o $image {*}$files 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -DFUNCTIONAL -DUNIT_DELAY= {*}[lmap folder $folders { string cat -I $folder }] -o $image {*}$files 2>@1} message]} {
         error "iverilog failed: $message"
     }
     if {[catch {exec vvp -n $image 2>@1} text]} {

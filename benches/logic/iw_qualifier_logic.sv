@@ -11,7 +11,10 @@ module iw_qualifier_logic;
     localparam realtime OFF_TIME = 3000.0;
     localparam int SHOWN = 50;
 
-    real  vdd = 1.8;
+    // the model's parameters from a model-bench run at the typical corner
+    `include "model_typical.svh"
+
+    real  vdd = VDD;
     real  amplitude;
     real  swing;
     logic en;
@@ -22,7 +25,14 @@ module iw_qualifier_logic;
     logic clk;
     logic ready;
 
-    iw_xo model (
+    iw_xo #(
+        .RS_OHM(RS_OHM), .L_EFF_H(L_EFF_H), .FREQ_HZ(FREQ_HZ),
+        .RE_ZPIN_OHM(RE_ZPIN_OHM), .RE_LIMITER_OHM(RE_LIMITER_OHM), .D_PER_A_OHM(D_PER_A_OHM), .KNEE_V(KNEE_V),
+        .START_US(START_US), .TRIP_RISE_V(TRIP_RISE_V), .TRIP_FALL_V(TRIP_FALL_V),
+        .HOLD_US(HOLD_US), .KICK_US(KICK_US), .KICK_A(KICK_A),
+        .WIDE_RISE_V(WIDE_RISE_V), .WIDE_FALL_V(WIDE_FALL_V),
+        .NARROW_RISE_V(NARROW_RISE_V), .NARROW_FALL_V(NARROW_FALL_V)
+    ) model (
         .vdd(vdd), .en(en), .ready(ready), .fire(model_fire), .clkraw(clkraw),
         .amplitude(amplitude), .swing(swing)
     );

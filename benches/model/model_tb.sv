@@ -20,6 +20,7 @@ module model_tb;
     parameter real TRIP_RISE_V = 1.555;
     parameter real TRIP_FALL_V = 1.45;
     parameter real HOLD_US = 3.5;
+    parameter real KICK_US = 0.4;
     parameter real KICK_A = 30.0e-6;
     parameter real WIDE_RISE_V = 0.020;
     parameter real WIDE_FALL_V = -0.020;
@@ -41,7 +42,7 @@ module model_tb;
         .RS_OHM(RS_OHM), .L_EFF_H(L_EFF_H), .FREQ_HZ(FREQ_HZ),
         .RE_ZPIN_OHM(RE_ZPIN_OHM), .RE_LIMITER_OHM(RE_LIMITER_OHM), .D_PER_A_OHM(D_PER_A_OHM), .KNEE_V(KNEE_V),
         .START_US(START_US), .TRIP_RISE_V(TRIP_RISE_V), .TRIP_FALL_V(TRIP_FALL_V),
-        .HOLD_US(HOLD_US), .KICK_A(KICK_A),
+        .HOLD_US(HOLD_US), .KICK_US(KICK_US), .KICK_A(KICK_A),
         .WIDE_RISE_V(WIDE_RISE_V), .WIDE_FALL_V(WIDE_FALL_V),
         .NARROW_RISE_V(NARROW_RISE_V), .NARROW_FALL_V(NARROW_FALL_V)
     ) model (
@@ -77,7 +78,7 @@ module model_tb;
 
     initial begin
         #(STOP_US * 1000.0);
-        $display("no READY within %.1f us of EN", STOP_US - EN_US);
+        if (ready !== 1'b1) $display("no READY within %.1f us of EN", STOP_US - EN_US);
         $fclose(log_file);
         $finish;
     end

@@ -1,5 +1,6 @@
 * Iriwake model agreement: the whole circuit's wake-up on a settled supply, 100 ohm and 30 pF
 @INCLUDES@
+.options klu
 .param rs=100 cshunt=30p
 VDD vdd 0 {vdd}
 VIO vio 0 {vdd}
@@ -8,8 +9,7 @@ REN en_drive en 1k
 
 .control
 save v(en) v(xmacro.fire) v(ready) v(xmacro.d) v(xmacro.dref) v(xtal)
-* the run ends at READY, or 26 us after EN when READY never comes
-stop when v(ready) > 0.9
+* a fixed length, so that the swing has settled for the window 10 to 14 us after FIRE
 tran 2n 27u
 let en_level = v(en)
 let fire_level = v(xmacro.fire)

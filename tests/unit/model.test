@@ -159,4 +159,192 @@ test trip-never {no supply good after from: an error} -body {
     model::trip {0 1e-6 2e-6} {1.3 1.4 1.5} {1.3 1.4 1.5} 0
 } -returnCodes error -match glob -result {no fall crossing*}
 
+# step time: XTAL falls from 0.94 to 0.64 V over 100 ns starting 0.3 us after from, so its
+# midpoint comes 0.35 us after from; the same step upwards gives the same time
+proc step {rise} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 3000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        set share [expr {min(max(($t - 1.3e-6) / 100e-9, 0.0), 1.0)}]
+        lappend times $t
+        lappend values [expr {$rise ? 0.64 + 0.3 * $share : 0.94 - 0.3 * $share}]
+    }
+    return [list $times $values]
+}
+test step-fall {a falling step, timed at its midpoint} -body {
+    lassign [step 0] times values
+    format %.3f [expr {([model::step_time $times $values 1e-6 3e-6] - 1e-6) * 1e6}]
+} -result 0.350
+test step-rise {a rising step, timed at its midpoint} -body {
+    lassign [step 1] times values
+    format %.3f [expr {([model::step_time $times $values 1e-6 3e-6] - 1e-6) * 1e6}]
+} -result 0.350
+test step-none {no step: an error} -body {
+    model::step_time {0 1e-6 2e-6 3e-6} {0.9 0.9 0.9 0.9} 0 3e-6
+} -returnCodes error -match glob -result {no step*}
+
+# oscillation: D - DREF = offset + amplitude(t) sin(2 pi 4 MHz t + phase), 1 ns samples
+proc wave {duration amplitude {offset 0.05} {phase 0.7}} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= int($duration / 1e-9)} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        lappend values [expr {$offset + [expr $amplitude] * sin(2 * $::pi * 4e6 * $t + $phase)}]
+    }
+    return [list $times $values]
+}
+test period-known {the period of a 4 MHz wave with an offset} -body {
+    lassign [wave 5e-6 {0.2}] times values
+    format %.2f [expr {[model::period $times $values 1e-6 5e-6] * 1e9}]
+} -result 250.00
+test period-short {fewer than 8 periods fail} -body {
+    lassign [wave 1e-6 {0.2}] times values
+    model::period $times $values 0 1e-6
+} -returnCodes error -match glob -result {only * periods*}
+
+test envelope-known {fundamental amplitude of each whole period, the offset taken out} -body {
+    lassign [wave 3e-6 {0.2}] times values
+    set result [model::envelope $times $values 250e-9 0.5e-6 3e-6]
+    list [llength $result] [format %.2f [expr {[lindex $result 0] * 1e9}]] \
+        {*}[lsort -unique [lmap {t amplitude} $result { format %.3f $amplitude }]]
+} -result {20 625.00 0.200}
+
+# a growth of 0.1 V/us reads near the amplitude at each window's centre, within the 2 mV that
+# the growth adds to the fundamental over one period
+test envelope-growing {a linear growth reads at each window's centre} -body {
+    lassign [wave 3e-6 {0.1 * $t / 1e-6} 0.3] times values
+    set result [model::envelope $times $values 250e-9 1e-6 2e-6]
+    lmap {t amplitude} $result { expr {abs($amplitude - 0.1 * $t / 1e-6) < 0.0025} }
+} -result {1 1 1 1}
+test envelope-empty {a range shorter than a period fails} -body {
+    lassign [wave 3e-6 {0.2}] times values
+    model::envelope $times $values 250e-9 1e-6 1.1e-6
+} -returnCodes error -match glob -result {no whole period*}
+
+test settled-known {mean over the window only} -body {
+    model::settled {1e-6 0.1 2e-6 0.2 3e-6 0.4 4e-6 0.9} 1.5e-6 3.5e-6
+} -result 0.30000000000000004
+test settled-empty {no envelope in the window fails} -body {
+    model::settled {1e-6 0.1 2e-6 0.2} 5e-6 6e-6
+} -returnCodes error -match glob -result {no envelope*}
+
+# growth: a short excursion above the level at the start, a dip, then growth through the level
+set growth {1e-6 0.05 2e-6 0.25 3e-6 0.08 4e-6 0.12 5e-6 0.20 6e-6 0.24 7e-6 0.15 8e-6 0.30}
+test rise-last {the last rising crossing, interpolated, not the excursion nor the fall} -body {
+    format %.3f [expr {[model::rise $growth 0.18 0 7.5e-6] * 1e6}]
+} -result 4.750
+test rise-window {a later crossing within the window is the one taken} -body {
+    format %.3f [expr {[model::rise $growth 0.18 0 9e-6] * 1e6}]
+} -result 7.200
+test rise-none {an envelope that never rises through the level fails} -body {
+    model::rise $growth 0.5 0 9e-6
+} -returnCodes error -match glob -result {*does not rise*}
+
+test error-high {a model 15% high} -body {
+    format %.3f [model::error_pct 0.230 0.200]
+} -result 15.000
+test error-low {a model 15% low reads as the same magnitude} -body {
+    format %.3f [model::error_pct 0.170 0.200]
+} -result 15.000
+test error-order {the transistors' figure is the reference} -body {
+    format %.3f [model::error_pct 0.200 0.230]
+} -result 13.043
+test error-zero {a transistors' figure of zero fails} -body {
+    model::error_pct 0.2 0.0
+} -returnCodes error -match glob -result {*not positive}
+test error-garbled {a figure that is no number fails} -body {
+    model::error_pct 0.2 nan
+} -returnCodes error -match glob -result {no number*}
+
+# phasors: two 4 MHz signals, 0.3 V at phase 0.7 and 0.1 V at phase -0.5, with offsets
+test phasors-known {amplitude and phase of each signal in each window} -body {
+    set times {}
+    set first {}
+    set second {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        lappend first [expr {0.9 + 0.3 * cos(2 * $pi * 4e6 * $t + 0.7)}]
+        lappend second [expr {-0.2 + 0.1 * cos(2 * $pi * 4e6 * $t - 0.5)}]
+    }
+    set rows [model::phasors $times [list $first $second] 250e-9 0 1e-6]
+    lsort -unique [lmap row $rows {
+        lassign $row t a b
+        format {%.3f %.2f %.3f %.2f} [expr {hypot([lindex $a 0], [lindex $a 1])}] \
+            [expr {atan2([lindex $a 1], [lindex $a 0])}] [expr {hypot([lindex $b 0], [lindex $b 1])}] \
+            [expr {atan2([lindex $b 1], [lindex $b 0])}]
+    }]
+} -result {{0.300 0.70 0.100 -0.50}}
+
+# Large-signal pin: a drive current of 50 to 150 uA at 4 MHz over 12 us, a pin whose resistance
+# rises as -400 ohm + 4 ohm/uA above 50 uA with 300 ohm of reactance, and D - DREF of 2000 ohm
+# per ampere. The resistance crosses -100 ohm at 125 uA, where the swing is 0.25 V.
+proc pin_sweep {slope} {
+    set times {}
+    set current {}
+    set pin {}
+    set swing {}
+    for {set i 0} {$i <= 13000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        set amplitude [expr {50e-6 + 100e-6 * max($t - 1e-6, 0) / 12e-6}]
+        set re [expr {-400.0 + $slope * ($amplitude - 50e-6) / 1e-6}]
+        set phase [expr {2 * $::pi * 4e6 * $t}]
+        lappend times $t
+        lappend current [expr {$amplitude * sin($phase)}]
+        lappend pin [expr {0.6 + $amplitude * ($re * sin($phase) + 300.0 * cos($phase))}]
+        lappend swing [expr {2000.0 * $amplitude * sin($phase + 0.3)}]
+    }
+    return [list $times $current $pin $swing]
+}
+test running-known {the swing where the resistance rises through -Rs} -body {
+    lassign [pin_sweep 4.0] times current pin swing
+    format %.2f [model::running_swing $times $current $pin $swing 250e-9 100.0 1e-6 13e-6]
+} -result 0.25
+test running-rs {twice the series resistance moves the point} -body {
+    lassign [pin_sweep 4.0] times current pin swing
+    format %.2f [model::running_swing $times $current $pin $swing 250e-9 200.0 1e-6 13e-6]
+} -result 0.20
+test running-falling {a resistance that falls through -Rs has no running point} -body {
+    lassign [pin_sweep -4.0] times current pin swing
+    model::running_swing $times $current $pin $swing 250e-9 100.0 1e-6 13e-6
+} -returnCodes error -match glob -result {*does not rise through*}
+
+# tanh describing function: 1 at zero, 0.559 at twice the scale, 4 / (pi ratio) far out
+test tanh-known {known points of the describing function} -body {
+    lmap ratio {0 2.0 100.0} { format %.4f [model::tanh_describing $ratio] }
+} -result {1.0000 0.5590 0.0127}
+test tanh-ratio {the inverse, at a gain of one half} -body {
+    format %.4f [model::tanh_ratio 0.5]
+} -result 2.3163
+test tanh-ratio-none {a gain of one or more has no ratio} -body {
+    model::tanh_ratio 1.0
+} -returnCodes error -match glob -result {no ratio*}
+
+# ring kick: a motional current of 25 uA at 2 us that grows at 1e6/s afterwards; the period
+# after the first half is read and taken back to 2 us
+proc ring {rate} {
+    set times {}
+    set current {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 1e-9}]
+        lappend times $t
+        lappend current [expr {$t < 2e-6 ? 0.0 : 25e-6 * exp($rate * ($t - 2e-6)) * sin(2 * $::pi * 4e6 * $t)}]
+    }
+    return [list $times $current]
+}
+test ring-kick-known {the kick, growth taken out} -body {
+    lassign [ring 1e6] times current
+    format %.0f [expr {[model::ring_kick $times $current 250e-9 2e-6 1e6] * 1e6}]
+} -result 25
+test ring-kick-rate {a growth left in reads high} -body {
+    lassign [ring 1e6] times current
+    format %.0f [expr {[model::ring_kick $times $current 250e-9 2e-6 0] * 1e6}]
+} -result 32
+test ring-kick-late {a kick time past the run fails} -body {
+    lassign [ring 1e6] times current
+    model::ring_kick $times $current 250e-9 4e-6 1e6
+} -returnCodes error -match glob -result {no whole period*}
+
 cleanupTests
