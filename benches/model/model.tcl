@@ -489,8 +489,8 @@ proc model::main {arguments} {
     }
 
     # The bench resonator's kick, from its own motional current in a run of the core at 30 pF.
-    # It comes out below the open-circuit estimate from the sequence run, by up to half at slow
-    # (the model note gives the figures), so the estimate is kept for the real crystal alone.
+    # It came out a fifth (fast) to over a third (slow) below the open-circuit estimate from the
+    # sequence run, so that estimate is kept for the real crystal alone.
     if {$agreement} {
         set oscillation [oscillation [dict get $blocks 30p pin] [dict get $bench_crystal l] [dict get $bench_crystal c]]
         deck benches/model/ring.sp $folder ring.sp [concat $fills [list @CSHUNT@ 30p \

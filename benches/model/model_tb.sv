@@ -78,9 +78,11 @@ module model_tb;
 
     initial begin
         #(STOP_US * 1000.0);
-        if (ready !== 1'b1) $display("no READY within %.1f us of EN", STOP_US - EN_US);
-        $fclose(log_file);
-        $finish;
+        if (ready !== 1'b1) begin
+            $display("no READY within %.1f us of EN", STOP_US - EN_US);
+            $fclose(log_file);
+            $finish;
+        end
     end
 
 endmodule

@@ -190,9 +190,9 @@ model follows the circuit. doc/model.md gives the equations and their sources.
 
 With the bench resonator the model's wake-up agrees with the transistors' within model_agree's
 figures in the table above. The plot is made by doc/plot_model.tcl from the model bench at the
-typical corner, in the `make projection` run on revision 4f79d56. The model's limited swing at D is
-about 20% above the transistors' (243 against 203 mV at typical), since the amplifier's own
-compression is left out.
+typical corner, in the `make projection` run on revision 4f79d56, before the model's limiter
+was reworked. The model's settled swing at D and its growth from FIRE are now rows of their own
+(model_swing and model_rise), and doc/model.md gives their figures at each corner.
 
 With a real crystal (199 mH, 7.96 fF, 100 ohm, Q about 50,000) the model projects the start-up
 below. The figures are from `make projection` on revision 4f79d56 (model, with parameters from

@@ -29,7 +29,15 @@ Verilator for d_cosim.
 ## Verification
 
 Each figure below is from the CI run of revision 63e1d1d (`make test` on a clean clone, Icarus
-13.0, the model at its typical parameters).
+13.0), where the logic bench still ran the model on its own default parameters.
+
+The logic bench now runs the model with the parameters in benches/logic/model_typical.svh. That
+table is written by benches/logic/model_parameters.tcl (`make logic-model`) from a model-bench run
+at the typical corner on the extracted core (the bench resonator at 30 pF), and says so in its
+first line. The committed table is from the typical model-bench run of revision a9fbc8d. With it,
+`tclsh benches/icarus.tcl logic` gave failures = 0, and the same command on a copy with
+tests/faults/qualifier_count_short.patch applied gave failures = 80. Rerun `make logic-model` and
+commit the table whenever the start-up control or the core changes the model's parameters.
 
 | Bench | What it runs | Result |
 |---|---|---|
