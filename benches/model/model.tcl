@@ -486,13 +486,10 @@ proc model::main {arguments} {
         set running [running_swing [column $rows 0] [column $rows 1] [column $rows 2] [column $rows 3] \
             [expr {1 / [dict get $oscillation freq]}] [dict get $bench_crystal rs] 1e-6 13e-6]
         set knee [expr {$running / $running_ratio}]
-    }
 
-    # The bench resonator's kick, from its own motional current in a run of the core at 30 pF.
-    # It came out a fifth (fast) to over a third (slow) below the open-circuit estimate from the
-    # sequence run, so that estimate is kept for the real crystal alone.
-    if {$agreement} {
-        set oscillation [oscillation [dict get $blocks 30p pin] [dict get $bench_crystal l] [dict get $bench_crystal c]]
+        # The bench resonator's kick, from its own motional current in a run of the core at
+        # 30 pF. It came out a fifth (fast) to over a third (slow) below the open-circuit
+        # estimate from the sequence run, so that estimate is kept for the real crystal alone.
         deck benches/model/ring.sp $folder ring.sp [concat $fills [list @CSHUNT@ 30p \
             @L@ [dict get $bench_crystal l] @C@ [dict get $bench_crystal c] @RS@ [dict get $bench_crystal rs]]]
         netlist::run $folder ring.sp ring.log

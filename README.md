@@ -103,9 +103,10 @@ Other targets: `make layout` draws the core, `make doc/iw_core_layout.png` plots
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
 (outside CI, recorded in doc/crossings.md). `make sweep-enable-gap` and `make sweep-disable-phase`
 run the whole circuit over EN-low gaps from 50 ns to 10 us and over 16 EN-fall phases of one
-clock period (outside CI, recorded in doc/sweeps.md). `make projection` runs the model bench with
-the real crystal at 5 and 30 pF at the three corners and plots the envelopes to
-doc/real_crystal.png (outside CI, recorded in doc/model.md). `make flow` runs the qualifier through
+clock period (outside CI, recorded in doc/sweeps.md). `make projection` runs the model bench at
+the three corners and plots the real crystal's envelopes at 5 and 30 pF to doc/real_crystal.png
+(the plot is outside CI, the figures are printed in CI too, recorded in doc/model.md).
+`make logic-model` rewrites the logic bench's model parameters from a model-bench run at typical. `make flow` runs the qualifier through
 the kit's OpenROAD flow alone.
 
 The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice,
