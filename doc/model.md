@@ -70,7 +70,7 @@ In signoff/iw_caplow.toml the bench runs as `model.tcl -shunts 30p -projection` 
 core, which leaves out the whole circuit's run and the swing and ring runs. There a schematic
 slip reaches the model's parameters. The planted R1 slip (tests/faults/limiter_r1_width.patch)
 is aimed at model_start_caplow, and a second entry with the same patch at neg_res_caplow. In
-`signoff run signoff/iw_caplow.toml` on revision a9fbc8d with the testbench's stop mended
+`signoff run signoff/iw_caplow.toml` on revision a68ae10, after the testbench's stop was mended
 (doc/failures/model-projection-stop.md), the clean model gave 3.91 ms at slow_caplow with
 Re Zpin at -674 ohm. With the slip Re Zpin fell to -177 ohm and the start-up rose to 29.8 ms, so
 both fault entries were caught.
@@ -78,7 +78,9 @@ both fault entries were caught.
 ## Agreement
 
 The model bench as `signoff sim signoff/iriwake.toml model --corner C --samples 0` ran it on
-revision a9fbc8d, on the extracted core with the schematic squarer and the RTL qualifier:
+revision a9fbc8d, on the extracted core with the schematic squarer and the RTL qualifier. The same
+command on revision 8812e2f gave the same figures and met all five model rows at the three
+corners.
 
 | Figure | Typical | Slow | Fast |
 |---|---|---|---|
