@@ -62,15 +62,27 @@ doc/iw_core_layout.png: $(BUILD)/layout/iw_core.gds doc/plot_layout.py
 
 # sign-off on every configuration, then the open items
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS ?= 8
+JOBS ?= $(shell nproc)
 
 unit:
 	tclsh tests/unit/all.tcl
 
+# The configurations run side by side, so that the short ones fill the cores that the long one
+# leaves idle at its end. Each log is printed whole once all have ended, with the CPU time of the
+# run (every simulation and tool below it included).
 signoff: all
-	@status=0; for config in $(CONFIGS); do \
+	@mkdir -p $(BUILD)/logs; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( TIMEFORMAT="signoff run $$config: %0R s, %0U s user and %0S s system CPU"; \
+	      { time signoff run $$config -j $(JOBS); } > $(BUILD)/logs/$$name.log 2>&1; \
+	      echo $$? > $(BUILD)/logs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
 	    echo "== signoff run $$config"; \
-	    signoff run $$config -j $(JOBS) || status=1; \
+	    cat $(BUILD)/logs/$$name.log; \
+	    [ "$$(cat $(BUILD)/logs/$$name.status)" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:
