@@ -123,6 +123,9 @@ proc measure::half {vdd} { return [expr {$vdd / 2.0}] }
 # as the wake-up time, which fails the row, provided it is at least this long.
 set measure::wake_limit 25e-6
 
+# The benches stop on READY and record this long after it, so that a READY that falls again shows
+set measure::ready_hold 1e-6
+
 # READY's first rise in start..end, or the window's length when it is late
 proc measure::ready_time {ready_rises start end what} {
     set ready [first_after $ready_rises $start]
@@ -132,6 +135,22 @@ proc measure::ready_time {ready_rises start end what} {
         error "READY does not rise within the [format %.3g [expr {$window * 1e6}]] us after $what, a window shorter than the wake-up limit"
     }
     return [list $window 1]
+}
+
+# as ready_time, for a bench that stops on READY: a READY that falls again before end, or a
+# record that ends too soon after it to tell, gives no wake-up at all
+proc measure::held_ready_time {ready_rises ready_falls start end what} {
+    set ready [first_after $ready_rises $start]
+    if {$ready ne "" && $ready < $end} {
+        set fall [first_after $ready_falls $ready]
+        if {$fall ne "" && $fall < $end} {
+            error "READY rises [format %.4g [expr {($ready - $start) * 1e6}]] us after $what and falls again [format %.4g [expr {($fall - $ready) * 1e9}]] ns later"
+        }
+        if {$end - $ready < $::measure::ready_hold} {
+            error "the record ends [format %.4g [expr {($end - $ready) * 1e9}]] ns after READY rises, under the [format %.3g [expr {$::measure::ready_hold * 1e6}]] us that show it holds"
+        }
+    }
+    return [ready_time $ready_rises $start $end $what]
 }
 
 # wake: first enable, disable, re-enable
@@ -144,6 +163,7 @@ proc measure::wake {table vdd} {
     if {[llength $en_rises] == 0} { error "EN never rises" }
     set fire_rises [crossings $time [column $table fire] $level rise]
     set ready_rises [crossings $time [column $table ready] $level rise]
+    set ready_falls [crossings $time [column $table ready] $level fall]
     set clock [column $table clk]
     set clock_rises [crossings $time $clock $level rise]
     set clock_falls [crossings $time $clock $level fall]
@@ -154,19 +174,26 @@ proc measure::wake {table vdd} {
     # each enable period runs to the next EN rise, its window for READY and the clock to EN's fall
     set next_starts [concat [lrange $en_rises 1 end] [lindex $time end]]
     set windows {}
+    set readies {}
     foreach start $en_rises next $next_starts {
         lappend figures fire_edges [count_between $fire_rises $start $next]
         set end [first_after $en_falls $start]
         if {$end eq "" || $end > $next} { set end [lindex $time end] }
         lappend windows [list $start $end]
         set what "the enable at [format %.3g $start] s"
-        if {[catch {ready_time $ready_rises $start $end $what} answer]} {
+        if {[catch {held_ready_time $ready_rises $ready_falls $start $end $what} answer]} {
             lappend errors $answer
+            lappend readies ""
             continue
         }
         lassign $answer wake late
         lappend figures t_ready_us [expr {$wake * 1e6}]
-        if {$late} { lappend notes "READY is later than the window after $what, whose length stands as the figure" }
+        if {$late} {
+            lappend notes "READY is later than the window after $what, whose length stands as the figure"
+            lappend readies ""
+        } else {
+            lappend readies [expr {$start + $wake}]
+        }
     }
 
     if {[catch {narrowest_phase $clock_rises $clock_falls} narrowest]} {
@@ -177,13 +204,13 @@ proc measure::wake {table vdd} {
 
     # the running clock: 16 whole periods after READY, before the first EN fall
     lassign [lindex $windows 0] start end
-    set ready [first_after $ready_rises $start]
+    set ready [lindex $readies 0]
     set running {}
     foreach edge $clock_rises {
         if {$ready ne "" && $edge > $ready && $edge < $end} { lappend running $edge }
     }
-    if {$ready eq "" || $ready >= $end} {
-        lappend notes "no READY in the first enable period, so no running clock to measure"
+    if {$ready eq ""} {
+        lappend notes "no READY that holds in the first enable period, so no running clock to measure"
     } elseif {[llength $running] < 17} {
         lappend notes "only [llength $running] clock edges between READY and EN's fall, 17 needed"
     } else {
@@ -205,8 +232,14 @@ proc measure::ramp_time {table vdd} {
     # 0.1 mV below 1.62 V, so that a ramp ending exactly at 1.62 V still crosses
     set supply [crossings $time [column $table supply] 1.6199 rise]
     if {[llength $supply] == 0} { error "the supply never reaches 1.62 V" }
-    set ready_rises [crossings $time [column $table ready] [half $vdd] rise]
-    return [ready_time $ready_rises [lindex $supply 0] [lindex $time end] "the supply reaches 1.62 V"]
+    set ready [column $table ready]
+    set ready_rises [crossings $time $ready [half $vdd] rise]
+    set ready_falls [crossings $time $ready [half $vdd] fall]
+    # EN stays high, so READY has no reason to fall anywhere in the record
+    if {[llength $ready_falls] > 0} {
+        error "READY falls at [format %.4g [expr {[lindex $ready_falls 0] * 1e6}]] us, with EN high throughout"
+    }
+    return [held_ready_time $ready_rises $ready_falls [lindex $supply 0] [lindex $time end] "the supply reaches 1.62 V"]
 }
 
 proc measure::ramp {fast slow vdd} {
@@ -226,6 +259,8 @@ proc measure::duty {table vdd} {
     set level [half $vdd]
     set ready [lindex [crossings $time [column $table ready] $level rise] 0]
     if {$ready eq ""} { error "READY never rises" }
+    set fall [first_after [crossings $time [column $table ready] $level fall] $ready]
+    if {$fall ne ""} { error "READY falls again [format %.4g [expr {($fall - $ready) * 1e9}]] ns after it rises" }
     set clock [column $table clk]
     set edges [periods_after [crossings $time $clock $level rise] $ready 16]
     set falls [crossings $time $clock $level fall]

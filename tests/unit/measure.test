@@ -164,6 +164,45 @@ test wake-late-second "a late re-enable prints its window's length and the first
     list [lmap value [figure $result t_ready_us] {format %.2f $value}] [near [figure $result clk_mhz] 4.0 1e-6]
 } -result {{11.00 27.00} 1}
 
+test wake-stopped-on-ready "a run that ends each period from READY gives both wake-ups and the clock" -body {
+    # EN falls 5.03 us after READY, rises again 5 us later, and the record ends 1.1 us after READY
+    set en {{0 0} {1e-6 0} {1.001e-6 1.8} {17.03e-6 1.8} {17.031e-6 0} {22.03e-6 0} {22.031e-6 1.8} {1e-3 1.8}}
+    set ready {{0 0} {12e-6 0} {12.001e-6 1.8} {17.06e-6 1.8} {17.061e-6 0} {35e-6 0} {35.001e-6 1.8} {1e-3 1.8}}
+    set clock [concat [square 12e-6 250e-9 100e-9 20] [lrange [square 35e-6 250e-9 100e-9 5] 1 end]]
+    set result [measure::wake [measure::read_table [wake_case en $en ready $ready clock $clock end 36.2e-6]] 1.8]
+    list [lmap value [figure $result t_ready_us] {format %.3f $value}] [near [figure $result clk_mhz] 4.0 1e-6] \
+        [near [figure $result min_pulse_ns] 100.0 0.01] [lindex $result 1]
+} -result {{11.000 12.970} 1 1 {}}
+
+test wake-ready-glitch "a READY that falls again while EN is high gives no wake-up and no clock" -body {
+    set ready {{0 0} {12e-6 0} {12.001e-6 1.8} {12.2e-6 1.8} {12.201e-6 0} {14e-6 0} {14.001e-6 1.8} {1e-3 1.8}}
+    set result [measure::wake [measure::read_table [wake_case ready $ready]] 1.8]
+    list [figure $result t_ready_us] [figure $result clk_mhz] [string match "*falls again*" [lindex $result 1 0]]
+} -result {{} {} 1}
+
+test wake-glitch-second "a READY glitch after the re-enable fails that period alone" -body {
+    set en {{0 0} {1e-6 0} {1.001e-6 1.8} {18e-6 1.8} {18.001e-6 0} {20e-6 0} {20.001e-6 1.8} {1e-3 1.8}}
+    set ready {{0 0} {12e-6 0} {12.001e-6 1.8} {18.02e-6 1.8} {18.021e-6 0} {31e-6 0} {31.001e-6 1.8} {31.3e-6 1.8} {31.301e-6 0} {1e-3 0}}
+    set result [measure::wake [measure::read_table [wake_case en $en ready $ready]] 1.8]
+    list [lmap value [figure $result t_ready_us] {format %.3f $value}] [llength [lindex $result 1]]
+} -result {11.000 1}
+
+test wake-record-too-short "a record that ends under 1 us after the last READY gives no wake-up for it" -body {
+    set en {{0 0} {1e-6 0} {1.001e-6 1.8} {18e-6 1.8} {18.001e-6 0} {20e-6 0} {20.001e-6 1.8} {1e-3 1.8}}
+    set ready {{0 0} {12e-6 0} {12.001e-6 1.8} {18.02e-6 1.8} {18.021e-6 0} {31e-6 0} {31.001e-6 1.8} {1e-3 1.8}}
+    set result [measure::wake [measure::read_table [wake_case en $en ready $ready end 31.5e-6]] 1.8]
+    list [lmap value [figure $result t_ready_us] {format %.3f $value}] [string match "*record ends*" [lindex $result 1 0]]
+} -result {11.000 1}
+
+test main-wake-garbled "a wake table cut off in a line fails" -body {
+    set ::env(SIGNOFF_VDD) 1.8
+    set path [wake_case]
+    set handle [open $path a]
+    puts $handle "2e-3 1.8 1.8"
+    close $handle
+    measure::main [list wake $folder]
+} -cleanup {unset -nocomplain ::env(SIGNOFF_VDD)} -returnCodes error -match glob -result "*fields*"
+
 test duty-known "40 percent high" -body {
     set path [write_table duty.txt "time ready clk" [rows [list [step 12e-6] [square 12e-6 250e-9 100e-9 30]]]]
     format %.4f [figure [measure::duty [measure::read_table $path] 1.8] duty_pct]
@@ -173,6 +212,12 @@ test duty-inverted "60 percent high" -body {
     set path [write_table duty.txt "time ready clk" [rows [list [step 12e-6] [square 12e-6 250e-9 150e-9 30]]]]
     format %.4f [figure [measure::duty [measure::read_table $path] 1.8] duty_pct]
 } -result 60.0000
+
+test duty-ready-glitch "a READY that falls again fails the duty" -body {
+    set ready {{0 0} {12e-6 0} {12.001e-6 1.8} {12.5e-6 1.8} {12.501e-6 0} {13e-6 0} {13.001e-6 1.8} {1e-3 1.8}}
+    set path [write_table duty.txt "time ready clk" [rows [list $ready [square 12e-6 250e-9 100e-9 30]]]]
+    measure::duty [measure::read_table $path] 1.8
+} -returnCodes error -match glob -result "READY falls again*"
 
 proc ramp_case {name ramp ready} {
     set supply [list {0 0} [list $ramp 1.62] {1e-3 1.62}]
@@ -202,6 +247,33 @@ test ramp-short "a ramp window under the wake-up limit with no READY fails" -bod
     set b [measure::read_table [write_table short20.txt "time supply ready" [until [rows [list $supply [level 0.0]]] 40e-6]]]
     measure::ramp [ramp_case r1.txt 1e-6 14e-6] $b 1.62
 } -returnCodes error -match glob -result "READY does not rise*"
+
+test ramp-glitch "a READY that rises and falls again in the ramp's record fails, a clean one passes" -body {
+    set supply [list {0 0} {1e-6 1.62} {1e-3 1.62}]
+    set ready {{0 0} {14e-6 0} {14.001e-6 1.62} {14.4e-6 1.62} {14.401e-6 0} {16e-6 0} {16.001e-6 1.62} {1e-3 1.62}}
+    set a [measure::read_table [write_table glitch1.txt "time supply ready" [rows [list $supply $ready]]]]
+    set b [ramp_case r20.txt 20e-6 34.5e-6]
+    list [catch {measure::ramp $a $b 1.62} message] [string match "READY falls*" $message] \
+        [catch {measure::ramp [ramp_case r1.txt 1e-6 14e-6] $b 1.62}]
+} -result {1 1 0}
+
+test ramp-glitch-before-supply "a READY that rises and falls during the ramp fails" -body {
+    set supply [list {0 0} {20e-6 1.62} {1e-3 1.62}]
+    set ready {{0 0} {10e-6 0} {10.001e-6 1.62} {10.1e-6 1.62} {10.101e-6 0} {34.5e-6 0} {34.501e-6 1.62} {1e-3 1.62}}
+    set b [measure::read_table [write_table glitch20.txt "time supply ready" [rows [list $supply $ready]]]]
+    measure::ramp [ramp_case r1.txt 1e-6 14e-6] $b 1.62
+} -returnCodes error -match glob -result "READY falls*"
+
+test ramp-record-too-short "a ramp record that ends under 1 us after READY fails" -body {
+    set supply [list {0 0} {1e-6 1.62} {1e-3 1.62}]
+    set a [measure::read_table [write_table cut1.txt "time supply ready" [until [rows [list $supply [step 14e-6 0.0 1.62]]] 14.6e-6]]]
+    measure::ramp $a [ramp_case r20.txt 20e-6 34.5e-6] 1.62
+} -returnCodes error -match glob -result "the record ends*"
+
+test ramp-no-ready-column "a ramp table without READY fails" -body {
+    set path [write_table noready.txt "time supply" {{0 0} {1e-6 1.62} {2e-6 1.62}}]
+    measure::ramp [measure::read_table $path] [ramp_case r20.txt 20e-6 34.5e-6] 1.62
+} -returnCodes error -match glob -result "*no column ready*"
 
 test read-missing "a missing table fails" -body {
     measure::read_table [file join $folder none.txt]
