@@ -1,6 +1,7 @@
 * Iriwake: peak current into the resonator, 50 ohm, from enable until 5 us after enable falls
 .include benches/macro_fixture.spice
 .param rs=50 cshunt=30p
+.options klu
 
 * supplies and enable
 VDD vdd 0 {vdd}

@@ -1,6 +1,8 @@
 * Iriwake: CLK duty cycle after clock-ready, 100 ohm and 30 pF
 .include benches/macro_fixture.spice
 .param rs=100 cshunt=30p
+.csparam half={vdd/2}
+.options klu
 
 * supplies and enable
 VDD vdd 0 {vdd}
@@ -13,7 +15,7 @@ set wr_singlescale
 set wr_vecnames
 save v(ready) v(clk)
 * the run stops 6 us after READY, which holds the 16 periods that are measured
-stop when v(ready) > 1.5
+stop when v(ready) > $&half
 tran 1n 30u
 let t_stop = time[length(time)-1]
 if t_stop < 29.9u

@@ -1,4 +1,4 @@
-* Iriwake: wake-up, running clock, disable at an arbitrary phase and re-enable, 100 ohm and 30 pF
+* Iriwake: wake-up, running clock, disable inside a CLK high phase and re-enable, 100 ohm and 30 pF
 .include benches/macro_fixture.spice
 .param rs=100 cshunt=30p
 .csparam supply={vdd}
@@ -18,10 +18,11 @@ save v(en) v(xmacro.fire) v(ready) v(clk) i(vdd) v(xmacro.d) v(xmacro.dref) v(xt
 
 * Each enable period ends at READY, or 25.2 us after EN when READY is late, so that a late
 * wake-up still leaves a window longer than the limit. ngspice clears a stop once it fires,
-* and every later stop is set afresh.
+* and every later stop is set afresh. The 4 ns step keeps the trapezoidal rule's low reading of
+* the crystal's frequency near 0.05%.
 stop when v(ready) > $&half
 stop when time > 26.2u
-tran 5n 70u
+tran 4n 70u
 
 * EN falls 4.93 us after READY, some 19.2 clock periods, which holds the 16 periods measured
 * after READY and puts the fall early in a CLK high phase at every corner, where the gate has to
