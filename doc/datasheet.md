@@ -93,11 +93,12 @@ at slow, 3.61 us at fast), a full hold, and READY follows 12.7 us after it (13.1
 ![XTAL, D, CLK and READY from enable at the typical corner](wake_typical.png)
 
 The plot is made by `make wake` (wake bench, typical corner, nominal devices, extracted core, run
-on revision 4f79d56) with doc/plot_wake.tcl. EN rises at 1 us, falls at 31.03 us inside a CLK
-phase, and rises again at 36 us. XTAL rises to about 0.93 V some 2 us after enable, FIRE at
-5.78 us kicks it down to its running level of 0.63 V, and READY rises at 14.97 us. After the
-disable XTAL drifts up as the tail ramps down and is pulled to VSS when ENA falls. The re-enable
-gives READY 13.41 us after EN.
+on revision c9a8fc6) with doc/plot_wake.tcl. EN rises at 1 us. XTAL rises to about 0.94 V some
+2 us later, FIRE at 5.78 us kicks it down to its running level of 0.63 V, and READY rises at
+14.97 us. The bench ends each enable period from READY, so EN falls 4.93 us after it, at 19.90 us
+and 52 ns into a CLK high phase, and rises again at 24.90 us. After the disable XTAL drifts up as
+the tail ramps down, and it is pulled to VSS at about 25.5 us before the new start. The re-enable
+gives READY 13.41 us after EN, and the run ends 1 us later.
 
 ## Performance
 

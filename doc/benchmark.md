@@ -1,0 +1,148 @@
+# Simulation cost of the sign-off
+
+Most of the sign-off's time goes into four whole-circuit transient benches (wake, ramp, duty and
+drive), which simulate the macro with its extracted core, the squarer's schematic and the
+qualifier's RTL through d_cosim. The spec check of signoff/iriwake.toml runs each of them at the
+typical, slow and fast corners, and the rows with ten mismatch samples add ten runs at each of
+their corners.
+
+| Bench | Runs in the spec check | Rows with samples |
+|---|---|---|
+| wake | 33 (11 at each corner) | wake_mismatch and its twins, at every corner |
+| ramp | 33 (11 at each corner) | ramp_difference_mismatch, at every corner |
+| duty | 13 (11 at typical, 1 at slow and at fast) | duty, at typical |
+| drive | 6 (5 and 30 pF at each corner) | none |
+
+In the CI run of revision 63e1d1d the spec check took 199 CPU-minutes, of which wake took 107 and
+ramp 52. The wake, ramp and duty benches now end their runs from READY, and all four run on KLU
+with a print step chosen for each bench. We measured each bench at least once at each corner with
+nominal devices, before and after, and project the spec check from those runs.
+
+## How the figures were measured
+
+Every figure is the user plus system CPU time of one ngspice process, so the load from other
+users of the machine does not enter. For the new decks we ran `signoff sim signoff/iriwake.toml
+BENCH --corner CORNER --samples 0` with a small script named ngspice first on that command's
+PATH, which ran the installed ngspice under GNU time (`/usr/bin/time -f "%U %S"`). The old decks were timed with GNU time around the
+whole `signoff sim` command (revision 7224ff4), less 5.6 s, which is the mean of what `signoff sim`
+spent outside ngspice (extraction of the core and netlist preparation) in the new runs (4.6 to
+6.6 s). A ramp run holds both ramps in one ngspice process. Every run simulated the extracted core from `make layout`, capacitance only, as
+iriwake.toml does. Runs went two at a time on a shared 8-core machine with one thread each.
+
+The same deck run twice gave CPU times up to 25% apart (the wake deck at 5 ns took 66, 73 and
+89 s at typical), because the cores and caches are shared with other jobs. Differences under
+about 15% between single runs are within that spread.
+
+## CPU time per run
+
+Seconds of ngspice CPU time for one run, nominal devices. Where a deck ran more than once, the
+table gives the mean (wake at typical, two runs, and ramp at typical, three runs).
+
+| Bench | Typical before | Typical after | Slow before | Slow after | Fast before | Fast after |
+|---|---|---|---|---|---|---|
+| wake | 191.0 | 73.9 | 185.6 | 72.7 | 217.6 | 77.8 |
+| ramp | 84.0 | 57.9 | 95.3 | 50.0 | 78.4 | 61.8 |
+| duty | 91.3 | 62.3 | 100.6 | 72.5 | 91.2 | 77.2 |
+| drive, each of two runs | 80.9 | 47.5, 50.4 | 71.2 | 52.4, 56.6 | 83.2 | 50.3, 53.5 |
+
+## Spec check
+
+The projection multiplies the runs of each corner by that corner's time, taking a mismatch sample
+to cost as much as the nominal run of its corner. The other benches (zpin, kick, pd, refstart,
+model, refloop and the logic and flow benches) are not changed. Their share, 12.3 CPU-minutes, is
+what remains of the CI run's 199 minutes after our estimate of the four benches before the change.
+Our estimate of the old ramp runs is 10% under what CI measured, so the ramp's share may come out
+nearer 34 minutes.
+
+| Bench | Before, CPU-minutes | After, CPU-minutes |
+|---|---|---|
+| wake | 108.9 (107 in CI) | 41.1 |
+| ramp | 47.2 (52 in CI) | 31.1 |
+| duty | 19.9 | 13.9 |
+| drive | 7.8 | 5.2 |
+| other benches | 12.3 | 12.3 |
+| spec check | 199 (CI) | 103.6 |
+
+On 8 cores that is 13 minutes of simulation if the runs share the cores evenly, and on a
+2-core machine 52 minutes (against about 25 and 100 minutes before). The 95 CPU-minutes saved
+would take about 12 minutes off the 28 min 11 s of the last CI on 8 cores, and `make wake` adds
+one wake run at typical (about 80 s with the extraction), so CI should end near 18 minutes. That
+is a projection, since CI itself was not run here.
+
+## What changed in each bench
+
+The wake bench used to run 61.2 us, leaving 25 us after each enable for READY whatever the
+wake-up time. It now stops when READY passes half the supply, or 25.2 us after EN when READY is
+late, so that a late wake-up still gives a window longer than the limit and fails its row. EN then
+stays high for 4.93 us (about 19.2 clock periods, enough for the 16 periods measured after READY),
+falls early in a CLK high phase, stays low for 5 us, and rises again. The run stops again at the
+second READY and goes on for 1 us, which holds the first released clock periods. At typical the
+run now ends at about 39 us, and without any change of solver or step that alone cut the CPU time
+from 191 to 121 s.
+
+In the old deck EN fell at a fixed 31.03 us, which landed in a CLK low phase at typical and fast
+and in a high phase at slow. Since the fall now follows READY, it lands 33 to 74 ns after a CLK
+rise at every corner, where the gate has to wait for CLKRAW to go low. The narrowest CLK phase is
+then the last pulse before the disable, 1.6 to 2.4 ns shorter than the running pulses, so
+min_pulse_ns reads 114.2, 119.6 and 122.6 ns at slow, typical and fast against 115.6, 121.2 and
+125.0 ns before.
+
+The ramp and duty benches stop when READY passes half the supply, the level at which
+benches/measure.tcl reads it, where they used to stop at 1.5 V. The ramp bench then goes on for
+1 us, about four clock periods, and a READY that falls anywhere in its record fails the row, so
+that a READY glitch cannot read as an early wake-up. The wake bench is read the same way: a READY
+that falls again while EN is high, or a record that ends less than 1 us after READY, gives that
+enable no wake-up time and the run fails.
+
+## Levers
+
+KLU and the print step were measured on the new decks. The print step is also the largest step
+that ngspice takes, so a longer one saves time while the crystal's oscillation builds up. The
+trapezoidal rule reads a high-Q oscillation slightly low in frequency at a long step, and the
+error grows with the square of the step, so the wake bench, which measures the clock, uses 4 ns.
+
+| Wake, typical | CPU s | t_ready_us, first | clk_mhz | min_pulse_ns |
+|---|---|---|---|---|
+| default solver, 2 ns | 120.5 | 13.967 | 3.8955 | 119.64 |
+| KLU, 2 ns | 84.7, 85.7 | 13.967 | 3.8954 | 119.61 |
+| default solver, 5 ns | 83.4 | 13.972 | 3.8922 | 119.73 |
+| KLU, 3 ns | 78.5 | 13.968 | 3.8945 | 119.59 |
+| KLU, 4 ns (kept) | 75.0, 72.8 | 13.970 | 3.8934 | 119.62 |
+| KLU, 5 ns | 66.2, 73.5, 89.0 | 13.972 | 3.8923 | 119.72 |
+
+At slow the old deck gave t_ready 14.995 us and clk_mhz 3.8799 for the first enable. The new deck
+with KLU gave 14.997 and 3.8790 at 3 ns (85.4 s), 15.000 and 3.8776 at 4 ns (72.7 s), and 15.002
+and 3.8764 at 5 ns (63.6 s), so 5 ns reads the clock 0.09% low, close to the 0.1% that we allow
+for a change of settings. At fast, 5 ns read it 0.08% low and 4 ns 0.05% low.
+
+| Bench | Setting | CPU s | Figures |
+|---|---|---|---|
+| ramp, typical | default solver, 2 ns | 83.1 | t1 12.959, t20 12.794, diff 0.1652 us |
+| ramp, typical | KLU, 2 ns | 91.2 | t1 12.959, t20 12.794, diff 0.1653 us |
+| ramp, typical | default solver, 5 ns | 71.2 | t1 12.964, t20 12.800, diff 0.1641 us |
+| ramp, typical | KLU, 3 ns | 66.3 | t1 12.961, t20 12.796, diff 0.1651 us |
+| ramp, typical | KLU, 5 ns (kept) | 64.9, 54.3, 54.5 | t1 12.964, t20 12.800, diff 0.1641 us |
+| duty, typical | default solver, 1 ns (old deck) | 91.3 | 47.972% |
+| duty, typical | KLU, 1 ns (kept) | 62.3 | 47.971% |
+| duty, typical | default solver, 5 ns | 54.8 | 47.982% |
+| duty, typical | KLU, 5 ns | 38.2 | 47.972% |
+| duty, slow | default solver, 1 ns (old deck) | 100.6 | 45.668% |
+| duty, slow | KLU, 1 ns (kept) | 72.5 | 45.667% |
+| duty, slow | KLU, 2 ns | 55.8 | 45.619% |
+| duty, slow | KLU, 5 ns | 40.9 | 45.559% |
+| drive, typical, 30 pF | default solver, 2 ns (old deck) | 80.9 | 133.81 uA |
+| drive, typical, 30 pF | KLU, 2 ns (kept) | 60.5, 47.5 | 133.76 uA |
+| drive, typical, 30 pF | KLU, 3 ns | 64.2 | 133.64 uA |
+| drive, typical, 30 pF | default solver, 5 ns | 56.5 | 133.33 uA |
+| drive, typical, 30 pF | KLU, 5 ns | 47.8 | 133.23 uA |
+
+KLU gained nothing on the ramp deck at 2 ns, but at 5 ns it ran faster than the default solver in
+every run, so it stays. The duty bench keeps its 1 ns step, because at slow a longer step moved
+the duty by 0.05 points at 2 ns and 0.11 points at 5 ns, toward the 45% limit. The drive bench
+keeps its 2 ns step, because a longer step reads the current's peak up to 0.4% low, which is the
+unsafe side of a maximum.
+
+Against the old decks at the same corner, the kept settings make t_ready later by 3 to 5 ns and
+the ramp times later by 5 to 7 ns, read clk_mhz 0.05 to 0.06% low, and move ramp_difference by
+1.1 ns at most, idd_run_ua by less than 0.01%, the duty by 0.004 points at most and i_peak_ua by
+0.04% at most.
