@@ -16,7 +16,7 @@ set wr_vecnames
 save v(ready) v(clk)
 * the run stops 6 us after READY, which holds the 16 periods that are measured
 stop when v(ready) > $&half
-tran 1n 30u
+tran 5n 30u
 let t_stop = time[length(time)-1]
 if t_stop < 29.9u
   let t_end = t_stop + 6u

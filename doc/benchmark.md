@@ -36,13 +36,13 @@ about 15% between single runs are within that spread.
 ## CPU time per run
 
 Seconds of ngspice CPU time for one run, nominal devices. Where a deck ran more than once, the
-table gives the mean (wake at typical, two runs, and ramp at typical, three runs).
+table gives the mean (wake and duty at typical, two runs each, and ramp at typical, three runs).
 
 | Bench | Typical before | Typical after | Slow before | Slow after | Fast before | Fast after |
 |---|---|---|---|---|---|---|
 | wake | 191.0 | 73.9 | 185.6 | 72.7 | 217.6 | 77.8 |
 | ramp | 84.0 | 57.9 | 95.3 | 50.0 | 78.4 | 61.8 |
-| duty | 91.3 | 62.3 | 100.6 | 72.5 | 91.2 | 77.2 |
+| duty | 91.3 | 37.8 | 100.6 | 40.9 | 91.2 | 39.0 |
 | drive, each of two runs | 80.9 | 47.5, 50.4 | 71.2 | 52.4, 56.6 | 83.2 | 50.3, 53.5 |
 
 ## Spec check
@@ -58,16 +58,26 @@ nearer 34 minutes.
 |---|---|---|
 | wake | 108.9 (107 in CI) | 41.1 |
 | ramp | 47.2 (52 in CI) | 31.1 |
-| duty | 19.9 | 13.9 |
+| duty | 19.9 | 8.3 |
 | drive | 7.8 | 5.2 |
 | other benches | 12.3 | 12.3 |
-| spec check | 199 (CI) | 103.6 |
+| spec check | 199 (CI) | 98.0 |
 
-On 8 cores that is 13 minutes of simulation if the runs share the cores evenly, and on a
-2-core machine 52 minutes (against about 25 and 100 minutes before). The 95 CPU-minutes saved
-would take about 12 minutes off the 28 min 11 s of the last CI on 8 cores, and `make wake` adds
-one wake run at typical (about 80 s with the extraction), so CI should end near 18 minutes. That
-is a projection, since CI itself was not run here.
+Mismatch samples cost more than the nominal run now that the runs end at READY, because a
+slower sample runs longer. At slow, ten wake samples took 77.9 s on average against 68.6 s for
+the nominal run of the same batch, and ten ramp samples 64.8 s against 56.8 s, so about 14% more
+(the old wake deck had a fixed length, and CI's 107 minutes for it match the estimate from
+nominal runs, while CI's ramp, which already stopped on READY, took 10% more than ours). Taking
+the measured samples at slow, and samples 14% longer than the nominal run at typical and fast
+for wake, ramp and duty, the spec check comes to 108 CPU-minutes (wake 45.4, ramp 36.4, duty
+9.1, drive 5.2, other benches 12.3). That is the figure to hold against the 110-minute aim, and
+it leaves little room.
+
+On 8 cores 108 CPU-minutes are 13.5 minutes of simulation if the runs share the cores evenly,
+and on a 2-core machine 54 minutes (against about 25 and 100 minutes before). The 91 CPU-minutes
+saved would take about 11 minutes off the 28 min 11 s of the last CI on 8 cores, and `make wake`
+adds one wake run at typical (about 80 s with the extraction), so CI should end near 19 minutes.
+That is a projection, since CI itself was not run here.
 
 ## What changed in each bench
 
@@ -123,13 +133,16 @@ for a change of settings. At fast, 5 ns read it 0.08% low and 4 ns 0.05% low.
 | ramp, typical | KLU, 3 ns | 66.3 | t1 12.961, t20 12.796, diff 0.1651 us |
 | ramp, typical | KLU, 5 ns (kept) | 64.9, 54.3, 54.5 | t1 12.964, t20 12.800, diff 0.1641 us |
 | duty, typical | default solver, 1 ns (old deck) | 91.3 | 47.972% |
-| duty, typical | KLU, 1 ns (kept) | 62.3 | 47.971% |
+| duty, typical | KLU, 1 ns | 62.3 | 47.971% |
 | duty, typical | default solver, 5 ns | 54.8 | 47.982% |
-| duty, typical | KLU, 5 ns | 38.2 | 47.972% |
+| duty, typical | KLU, 5 ns (kept) | 38.2, 37.4 | 47.972% |
 | duty, slow | default solver, 1 ns (old deck) | 100.6 | 45.668% |
-| duty, slow | KLU, 1 ns (kept) | 72.5 | 45.667% |
+| duty, slow | KLU, 1 ns | 72.5 | 45.667% |
 | duty, slow | KLU, 2 ns | 55.8 | 45.619% |
-| duty, slow | KLU, 5 ns | 40.9 | 45.559% |
+| duty, slow | KLU, 5 ns (kept) | 40.9 | 45.559% |
+| duty, fast | default solver, 1 ns (old deck) | 91.2 | 49.623% |
+| duty, fast | KLU, 1 ns | 77.2 | 49.619% |
+| duty, fast | KLU, 5 ns (kept) | 39.0 | 49.605% |
 | drive, typical, 30 pF | default solver, 2 ns (old deck) | 80.9 | 133.81 uA |
 | drive, typical, 30 pF | KLU, 2 ns (kept) | 60.5, 47.5 | 133.76 uA |
 | drive, typical, 30 pF | KLU, 3 ns | 64.2 | 133.64 uA |
@@ -137,12 +150,15 @@ for a change of settings. At fast, 5 ns read it 0.08% low and 4 ns 0.05% low.
 | drive, typical, 30 pF | KLU, 5 ns | 47.8 | 133.23 uA |
 
 KLU gained nothing on the ramp deck at 2 ns, but at 5 ns it ran faster than the default solver in
-every run, so it stays. The duty bench keeps its 1 ns step, because at slow a longer step moved
-the duty by 0.05 points at 2 ns and 0.11 points at 5 ns, toward the 45% limit. The drive bench
+every run, so it stays. The duty bench runs at 5 ns. At typical, where its ten mismatch samples
+run, the nominal duty is unchanged to 0.001 points, and samples 1 and 2 read 48.180 and 48.734%
+against 48.202 and 48.758% at 1 ns (42.5 s against 71.8 s of CPU time on average). At slow the
+duty reads 0.11 points lower than at 1 ns, and at fast 0.02 points lower, which is 0.28 and
+0.05 ns of the high phase. The drive bench
 keeps its 2 ns step, because a longer step reads the current's peak up to 0.4% low, which is the
 unsafe side of a maximum.
 
 Against the old decks at the same corner, the kept settings make t_ready later by 3 to 5 ns and
 the ramp times later by 5 to 7 ns, read clk_mhz 0.05 to 0.06% low, and move ramp_difference by
-1.1 ns at most, idd_run_ua by less than 0.01%, the duty by 0.004 points at most and i_peak_ua by
+1.1 ns at most, idd_run_ua by less than 0.01%, the duty by 0.11 points at most and i_peak_ua by
 0.04% at most.
