@@ -16,17 +16,19 @@ their corners.
 In the CI run of revision 63e1d1d the spec check took 199 CPU-minutes, of which wake took 107 and
 ramp 52. The wake, ramp and duty benches now end their runs from READY, and all four run on KLU
 with a print step chosen for each bench. We measured each bench at least once at each corner with
-nominal devices, before and after, and project the spec check from those runs.
+nominal devices, before and after, and the new wake and ramp decks on ten mismatch samples at
+slow, and project the spec check from those runs.
 
 ## How the figures were measured
 
 Every figure is the user plus system CPU time of one ngspice process, so the load from other
 users of the machine does not enter. For the new decks we ran `signoff sim signoff/iriwake.toml
 BENCH --corner CORNER --samples 0` with a small script named ngspice first on that command's
-PATH, which ran the installed ngspice under GNU time (`/usr/bin/time -f "%U %S"`). The old decks were timed with GNU time around the
-whole `signoff sim` command (revision 7224ff4), less 5.6 s, which is the mean of what `signoff sim`
-spent outside ngspice (extraction of the core and netlist preparation) in the new runs (4.6 to
-6.6 s). A ramp run holds both ramps in one ngspice process. Every run simulated the extracted core from `make layout`, capacitance only, as
+PATH, which ran the installed ngspice under GNU time (`/usr/bin/time -f "%U %S"`). The old
+decks were timed with GNU time around the whole `signoff sim` command (revision 7224ff4), less
+5.6 s, which is the mean of what `signoff sim` spent outside ngspice (extraction of the core and
+netlist preparation) in the new runs (4.6 to 6.6 s). A ramp run holds both ramps in one ngspice
+process. Every run simulated the extracted core from `make layout`, capacitance only, as
 iriwake.toml does. Runs went two at a time on a shared 8-core machine with one thread each.
 
 The same deck run twice gave CPU times up to 25% apart (the wake deck at 5 ns took 66, 73 and
@@ -47,31 +49,30 @@ table gives the mean (wake and duty at typical, two runs each, and ramp at typic
 
 ## Spec check
 
-The projection multiplies the runs of each corner by that corner's time, taking a mismatch sample
-to cost as much as the nominal run of its corner. The other benches (zpin, kick, pd, refstart,
-model, refloop and the logic and flow benches) are not changed. Their share, 12.3 CPU-minutes, is
-what remains of the CI run's 199 minutes after our estimate of the four benches before the change.
-Our estimate of the old ramp runs is 10% under what CI measured, so the ramp's share may come out
-nearer 34 minutes.
+Each cell below is the runs of a bench at a corner times their CPU time, in CPU-minutes. Before
+the change a mismatch sample is taken to cost as much as the nominal run of its corner. That holds
+for the old wake deck, which had a fixed length, and CI's 107 minutes for it match the estimate.
+Now that the runs end at READY, a slower sample runs longer. At slow, ten wake samples took 77.9 s
+on average against 68.6 s for the nominal run of the same batch, and ten ramp samples 64.8 s
+against 56.8 s, about 14% more. Two duty samples at typical took 42.5 s against 37.8 s for the
+nominal run. The after columns use those measured samples, and samples 14% longer than the
+nominal run at the other corners.
 
-| Bench | Before, CPU-minutes | After, CPU-minutes |
-|---|---|---|
-| wake | 108.9 (107 in CI) | 41.1 |
-| ramp | 47.2 (52 in CI) | 31.1 |
-| duty | 19.9 | 8.3 |
-| drive | 7.8 | 5.2 |
-| other benches | 12.3 | 12.3 |
-| spec check | 199 (CI) | 98.0 |
+| Bench | Typical before | Typical after | Slow before | Slow after | Fast before | Fast after | Total before | Total after |
+|---|---|---|---|---|---|---|---|---|
+| wake | 35.0 | 15.2 | 34.0 | 14.2 | 39.9 | 16.0 | 108.9 (107 in CI) | 45.4 |
+| ramp | 15.4 | 12.0 | 17.5 | 11.6 | 14.4 | 12.8 | 47.2 (52 in CI) | 36.4 |
+| duty | 16.7 | 7.7 | 1.7 | 0.7 | 1.5 | 0.7 | 19.9 | 9.0 |
+| drive | 2.7 | 1.6 | 2.4 | 1.8 | 2.8 | 1.7 | 7.8 | 5.2 |
+| other benches | | | | | | | 12.3 | 12.3 |
+| spec check | | | | | | | 199 (CI) | 108 |
 
-Mismatch samples cost more than the nominal run now that the runs end at READY, because a
-slower sample runs longer. At slow, ten wake samples took 77.9 s on average against 68.6 s for
-the nominal run of the same batch, and ten ramp samples 64.8 s against 56.8 s, so about 14% more
-(the old wake deck had a fixed length, and CI's 107 minutes for it match the estimate from
-nominal runs, while CI's ramp, which already stopped on READY, took 10% more than ours). Taking
-the measured samples at slow, and samples 14% longer than the nominal run at typical and fast
-for wake, ramp and duty, the spec check comes to 108 CPU-minutes (wake 45.4, ramp 36.4, duty
-9.1, drive 5.2, other benches 12.3). That is the figure to hold against the 110-minute aim, and
-it leaves little room.
+The other benches (zpin, kick, pd, refstart, model, refloop and the logic and flow benches) are
+not changed. Their share is what remains of the CI run's 199 minutes after CI's figures for wake
+and ramp and our estimate for duty and drive. Our estimate of the old ramp runs is 10% under what
+CI measured, which fits samples that run longer in a deck that already stopped on READY. From
+nominal runs alone the spec check would come to 98 CPU-minutes, so 108 is the figure to hold
+against the 110-minute aim, and it leaves little room.
 
 On 8 cores 108 CPU-minutes are 13.5 minutes of simulation if the runs share the cores evenly,
 and on a 2-core machine 54 minutes (against about 25 and 100 minutes before). The 91 CPU-minutes
@@ -154,9 +155,8 @@ every run, so it stays. The duty bench runs at 5 ns. At typical, where its ten m
 run, the nominal duty is unchanged to 0.001 points, and samples 1 and 2 read 48.180 and 48.734%
 against 48.202 and 48.758% at 1 ns (42.5 s against 71.8 s of CPU time on average). At slow the
 duty reads 0.11 points lower than at 1 ns, and at fast 0.02 points lower, which is 0.28 and
-0.05 ns of the high phase. The drive bench
-keeps its 2 ns step, because a longer step reads the current's peak up to 0.4% low, which is the
-unsafe side of a maximum.
+0.05 ns of the high phase. The drive bench keeps its 2 ns step, because a longer step reads the
+current's peak up to 0.4% low, which is the unsafe side of a maximum.
 
 Against the old decks at the same corner, the kept settings make t_ready later by 3 to 5 ns and
 the ramp times later by 5 to 7 ns, read clk_mhz 0.05 to 0.06% low, and move ramp_difference by
