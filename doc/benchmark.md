@@ -16,8 +16,8 @@ their corners.
 In the CI run of revision 63e1d1d the spec check took 199 CPU-minutes, of which wake took 107 and
 ramp 52. The wake, ramp and duty benches now end their runs from READY, and all four run on KLU
 with a print step chosen for each bench. We measured each bench at least once at each corner with
-nominal devices, before and after, and the new wake and ramp decks on ten mismatch samples at
-slow, and project the spec check from those runs.
+nominal devices, before and after, and ran the new wake deck on ten mismatch samples at typical
+and slow and the new ramp deck on ten at slow. The spec check is projected from those runs.
 
 ## How the figures were measured
 
@@ -54,13 +54,13 @@ the change a mismatch sample is taken to cost as much as the nominal run of its 
 for the old wake deck, which had a fixed length, and CI's 107 minutes for it match the estimate.
 Now that the runs end at READY, a slower sample runs longer. At slow, ten wake samples took 77.9 s
 on average against 68.6 s for the nominal run of the same batch, and ten ramp samples 64.8 s
-against 56.8 s, about 14% more. Two duty samples at typical took 42.5 s against 37.8 s for the
-nominal run. The after columns use those measured samples, and samples 14% longer than the
-nominal run at the other corners.
+against 56.8 s, about 14% more. At typical, ten wake samples took 82.6 s against 71.3 s, and two
+duty samples 42.5 s against 37.8 s for the nominal run. The after columns use those measured
+samples, and samples 14% longer than the nominal run where none were measured.
 
 | Bench | Typical before | Typical after | Slow before | Slow after | Fast before | Fast after | Total before | Total after |
 |---|---|---|---|---|---|---|---|---|
-| wake | 35.0 | 15.2 | 34.0 | 14.2 | 39.9 | 16.0 | 108.9 (107 in CI) | 45.4 |
+| wake | 35.0 | 15.0 | 34.0 | 14.2 | 39.9 | 16.0 | 108.9 (107 in CI) | 45.2 |
 | ramp | 15.4 | 12.0 | 17.5 | 11.6 | 14.4 | 12.8 | 47.2 (52 in CI) | 36.4 |
 | duty | 16.7 | 7.7 | 1.7 | 0.7 | 1.5 | 0.7 | 19.9 | 9.0 |
 | drive | 2.7 | 1.6 | 2.4 | 1.8 | 2.8 | 1.7 | 7.8 | 5.2 |
