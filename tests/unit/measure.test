@@ -264,6 +264,13 @@ test ramp-glitch-before-supply "a READY that rises and falls during the ramp fai
     measure::ramp [ramp_case r1.txt 1e-6 14e-6] $b 1.62
 } -returnCodes error -match glob -result "READY falls*"
 
+test ramp-ready-stuck-high "a READY that follows the supply up, so that the run stops early, fails" -body {
+    # the bench stops at READY's rise during the ramp and records 1 us more
+    set supply [list {0 0} {1e-6 1.62} {1e-3 1.62}]
+    set path [write_table stuck1.txt "time supply ready" [until [rows [list $supply $supply]] 1.6e-6]]
+    measure::ramp [measure::read_table $path] [ramp_case r20.txt 20e-6 34.5e-6] 1.62
+} -returnCodes error -match glob -result "READY does not rise*"
+
 test ramp-record-too-short "a ramp record that ends under 1 us after READY fails" -body {
     set supply [list {0 0} {1e-6 1.62} {1e-3 1.62}]
     set a [measure::read_table [write_table cut1.txt "time supply ready" [until [rows [list $supply [step 14e-6 0.0 1.62]]] 14.6e-6]]]
