@@ -150,6 +150,8 @@ proc measure::wake {table vdd} {
     set figures {}
     set errors {}
     set notes {}
+    if {[catch {settle_margin $table $vdd} margin]} { lappend errors "settle margin: $margin"
+    } else { lappend figures settle_margin_us [expr {$margin * 1e6}] }
 
     # each enable period runs to the next EN rise, its window for READY and the clock to EN's fall
     set next_starts [concat [lrange $en_rises 1 end] [lindex $time end]]
@@ -197,6 +199,74 @@ proc measure::wake {table vdd} {
         lappend figures dref_offset_mv [expr {$offset * 1e3}]
     }
     return [list $figures $errors $notes]
+}
+
+# Margin from XTAL settling to FIRE's rise in the first enable period. XTAL's level is its mean
+# over the last resonator period before FIRE; XTAL is settled from the end of the last window of
+# one period whose mean lies more than tolerance from that level. A mean over one period removes
+# the bench resonator's ringing from the enable ramp, which is tens of mV after the ramp and
+# is not a shift of the level.
+proc measure::settle_margin {table vdd {period 0.25e-6} {tolerance 5e-3}} {
+    set time [column $table time]
+    set xtal [column $table xtal]
+    set level [half $vdd]
+    set en [column $table en]
+    set start [lindex [crossings $time $en $level rise] 0]
+    if {$start eq ""} { error "EN never rises" }
+    set end [first_after [crossings $time $en $level fall] $start]
+    if {$end eq ""} { set end [lindex $time end] }
+    set fire [first_after [crossings $time [column $table fire] $level rise] $start]
+    if {$fire eq "" || $fire > $end} { error "FIRE does not rise in the first enable period" }
+    if {$fire - $period < $start} { error "FIRE rises less than one resonator period after EN" }
+
+    # running integral of XTAL from EN's rise, for window means
+    set times {}
+    set areas {}
+    set area 0.0
+    set previous_time ""
+    foreach t $time value $xtal {
+        if {$t < $start} { set previous_time $t; set previous $value; continue }
+        if {$previous_time ne "" && [llength $times] > 0} {
+            set area [expr {$area + 0.5 * ($value + $previous) * ($t - $previous_time)}]
+        }
+        lappend times $t
+        lappend areas $area
+        lappend values $value
+        set previous_time $t
+        set previous $value
+        if {$t > $fire} break
+    }
+    set integral [list $times $areas $values]
+    set final [expr {([integral_at $integral $fire] - [integral_at $integral [expr {$fire - $period}]]) / $period}]
+
+    set settled $start
+    set step [expr {$period / 50.0}]
+    for {set k 0} {1} {incr k} {
+        set from [expr {[lindex $times 0] + $k * $step}]
+        set to [expr {$from + $period}]
+        if {$to > $fire} break
+        set mean [expr {([integral_at $integral $to] - [integral_at $integral $from]) / $period}]
+        if {abs($mean - $final) > $tolerance} { set settled $to }
+    }
+    return [expr {$fire - $settled}]
+}
+
+# integral of a sampled signal from its first sample to t, linear between samples
+proc measure::integral_at {integral t} {
+    lassign $integral times areas values
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$t <= [lindex $times 0]} { return 0.0 }
+    if {$t >= [lindex $times $high]} { return [lindex $areas $high] }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $t} { set low $middle } else { set high $middle }
+    }
+    set t0 [lindex $times $low]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    set value [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ([lindex $times $high] - $t0)}]
+    return [expr {[lindex $areas $low] + 0.5 * ($v0 + $value) * ($t - $t0)}]
 }
 
 # time from the supply reaching 1.62 V to READY, and whether READY was later than the table

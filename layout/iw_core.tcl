@@ -34,7 +34,7 @@ set pins {
     G     {{iw_limiter G} {iw_amp G}}
     D     {{iw_limiter D} {iw_amp D}}
     DREF  {{iw_limiter DREF} {iw_amp DREF}}
-    XTAL  {{iw_amp XTAL}}
+    XTAL  {{iw_amp XTAL} {iw_startup XTAL}}
 }
 
 # the subcircuit's port order

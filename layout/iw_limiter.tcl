@@ -49,7 +49,7 @@ set pair_dummy [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.
 set tail_unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 1 nf 1 guard 0]
 set fire_switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 2 guard 1]
 set n_long [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 4 nf 1 guard 1]
-set n_mid [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 1 nf 1 guard 1]
+set n_unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 1 nf 1 guard 1]
 set n_short [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1]
 set p_switch [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 4 guard 1]
 set p_small [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1]
@@ -129,19 +129,10 @@ rect metal1 5.855 5.6 9.5 5.9
 via1 9.2 5.75
 rect metal1 5.855 3.9 6.145 4.23
 
-# PG pull-down
-place $n_mid XMPS 12 $y_low
-rect metal1 10.3 4.39 11.47 4.81
-rect metal1 10.3 2 11.05 4.81
-mcon 10.885 3.605
-rect metal1 12.53 4.39 13.9 4.81
-via1 13.6 $y_low
-rect metal1 11.9 4.97 12.2 7.7
-
 # EN, ENB, PG and NB verticals
 rect metal2 9.05 5.62 9.35 $height
 rect metal2 7.45 4.47 7.75 68.63
-rect metal2 13.45 4.47 13.75 68.63
+rect metal2 13.45 12.75 13.75 68.63
 rect metal2 2.85 7.3 3.15 $height
 via1 3.0 7.5
 via1 7.6 8.4
@@ -149,6 +140,27 @@ via1 7.6 8.4
 # bias lines across the cell
 rect metal1 2.85 7.3 99.4 7.7
 rect metal1 7.45 8.2 92.65 8.6
+
+# PG pull-down, two units in series above the bias lines: PG, PSM and VSS on metal1 bars,
+# gates down to NB on metal2 across the ENB line, VSS down to the rail on metal2
+set y_ps 13.0
+place $n_unit XMPS 18.0 $y_ps
+place $n_unit XMPS2 22.0 $y_ps
+rect metal1 13.4 [expr {$y_ps - 0.2}] 17.47 [expr {$y_ps + 0.2}]
+via1 13.6 $y_ps
+rect metal1 18.53 [expr {$y_ps - 0.2}] 21.47 [expr {$y_ps + 0.2}]
+rect metal1 22.53 [expr {$y_ps - 0.2}] 23.9 [expr {$y_ps + 0.2}]
+mcon 23.13 $y_ps
+via1 23.65 $y_ps
+rect metal2 23.5 1.1 23.8 [expr {$y_ps + 0.3}]
+via1 23.65 1.3
+rect li 19.0 [expr {$y_ps + 2.4}] 20.9 [expr {$y_ps + 2.7}]
+foreach x_gate {18.0 22.0} {
+    rect metal1 [expr {$x_gate - 0.48}] [expr {$y_ps - 2.7}] [expr {$x_gate + 0.48}] [expr {$y_ps - 2.16}]
+    via1 $x_gate [expr {$y_ps - 2.5}]
+    rect metal2 [expr {$x_gate - 0.15}] 7.3 [expr {$x_gate + 0.15}] [expr {$y_ps - 2.2}]
+    via1 $x_gate 7.5
+}
 
 # ---------------------------------------------------------------- RLS and R1
 set x_rls 27.0

@@ -116,7 +116,7 @@ set pu {pfet_01v8 2 2 VDD pgate}
 set mirror {}
 foreach d {IPTAT IPTAT IPTAT IPTAT kick IPTAT IPTAT IPTAT IPTAT
            vref1 pgate vref vref1 pgate vref vref pgate vref1 vref pgate vref1
-           IPTAT IPTAT IPTAT IPTAT kick IPTAT IPTAT IPTAT IPTAT alive} {
+           IPTAT IPTAT IPTAT IPTAT kick IPTAT IPTAT IPTAT IPTAT alive tail_mid tail_mid} {
     lappend mirror [concat $pu $d]
 }
 set logicp {
@@ -131,14 +131,14 @@ set logicp {
     {pfet_01v8 2 0.5 VDD alive ok_b}
     {pfet_01v8 4 0.5 VDD en_b run_mid}
     {pfet_01v8 4 0.5 run_mid ok_b run}
-    {pfet_01v8 4 0.5 VDD run hold}
-    {pfet_01v8 4 0.5 VDD run hold}
-    {pfet_01v8 4 0.5 VDD run hold}
-    {pfet_01v8 4 0.5 VDD run hold}
+    {pfet_01v8 4 0.5 VDD armed hold}
+    {pfet_01v8 4 0.5 VDD armed hold}
+    {pfet_01v8 4 0.5 VDD armed hold}
+    {pfet_01v8 4 0.5 VDD armed hold}
     {pfet_01v8 2 0.5 VDD hold hold_high}
     {pfet_01v8 2 0.5 hold_high hold done}
     {pfet_01v8 2 0.5 VSS done hold_high}
-    {pfet_01v8 2 0.5 VDD run fire_b}
+    {pfet_01v8 2 0.5 VDD armed fire_b}
     {pfet_01v8 2 0.5 VDD done fire_b}
     {pfet_01v8 2 0.5 VDD fire_b FIRE}
     {pfet_01v8 2 0.5 VDD EN en_b}
@@ -146,6 +146,13 @@ set logicp {
     {pfet_01v8 4 0.5 VDD EN ena_mid}
     {pfet_01v8 4 0.5 ena_mid timer ena_b}
     {pfet_01v8 4 0.5 VDD ena_b ENA}
+    {pfet_01v8 2 0.5 tail_mid armed lvl_tail}
+    {pfet_01v8 1 0.5 VDD lvl_out level_b}
+    {pfet_01v8 2 0.5 VDD level_b lvl}
+    {pfet_01v8 2 0.5 VDD run armed_b}
+    {pfet_01v8 2 0.5 VDD lvl latch_mid}
+    {pfet_01v8 2 0.5 latch_mid armed armed_b}
+    {pfet_01v8 4 0.5 VDD armed_b armed}
 }
 set lvt {
     {pfet_01v8_lvt 4 8 VDD amp_diode amp_diode}
@@ -156,6 +163,11 @@ set lvt {
     {pfet_01v8_lvt 4 8 VDD comp_diode comp_out}
     {pfet_01v8_lvt 4 8 VDD comp_ref comp_ref}
     {pfet_01v8_lvt 4 8 VDD comp_ref comp_fold}
+    {pfet_01v8_lvt 4 2 lvl_tail xrep lvl_out}
+    {pfet_01v8_lvt 4 2 lvl_tail xrep lvl_out}
+    {pfet_01v8_lvt 4 2 lvl_tail XTAL lvl_diode}
+    {pfet_01v8_lvt 4 2 lvl_tail xrep lvl_out}
+    {pfet_01v8_lvt 4 2 lvl_tail xrep lvl_out}
 }
 set m1 {nfet_01v8 8 4 amp_tail emit1 amp_diode}
 set m2 {nfet_01v8 8 4 amp_tail rtop cgate}
@@ -167,7 +179,11 @@ set analog [list $m1 $m2 $m2 $m1 $m2 $m1 $m1 $m2 \
     {nfet_01v8 2 4 VSS comp_fold comp_fold} \
     {nfet_01v8 2 4 VSS comp_fold comp_out} \
     {nfet_01v8 1 8 VSS NB kick} \
-    {nfet_01v8 1 20 VSS NB alive}]
+    {nfet_01v8 1 20 VSS NB alive} \
+    {nfet_01v8 2 4 VSS lvl_diode lvl_diode} \
+    {nfet_01v8 2 4 VSS lvl_diode lvl_out} \
+    {nfet_01v8 3 0.5 xrep VDD VDD} \
+    {nfet_01v8 3 0.5 xrep VDD VDD}]
 set sinks {}
 foreach d {amp_tail unbal amp_tail unbal amp_tail unbal amp_tail unbal unbal} {
     lappend sinks [list nfet_01v8 1 8 VSS NB $d]
@@ -176,6 +192,7 @@ set stack {sink stack1 stack2 stack3 stack4 stack5 stack6 stack7 VSS}
 for {set i 0} {$i < 8} {incr i} {
     lappend sinks [list nfet_01v8 4 1 [lindex $stack [expr {$i + 1}]] NB [lindex $stack $i]]
 }
+lappend sinks {nfet_01v8 4 1 rep_off NB xrep}
 set logicn {
     {nfet_01v8 1 0.5 VSS ena_b cgate}
     {nfet_01v8 1 0.5 VSS ena_b emit1}
@@ -194,11 +211,11 @@ set logicn {
     {nfet_01v8 1 0.5 VSS alive ok_mid}
     {nfet_01v8 1 0.5 VSS en_b run}
     {nfet_01v8 1 0.5 VSS ok_b run}
-    {nfet_01v8 1 0.5 sink run hold}
+    {nfet_01v8 1 0.5 sink armed hold}
     {nfet_01v8 1 0.5 VSS hold hold_low}
     {nfet_01v8 1 0.5 hold_low hold done}
     {nfet_01v8 1 0.5 VDD done hold_low}
-    {nfet_01v8 1 0.5 fire_mid run fire_b}
+    {nfet_01v8 1 0.5 fire_mid armed fire_b}
     {nfet_01v8 1 0.5 VSS done fire_mid}
     {nfet_01v8 1 0.5 VSS fire_b FIRE}
     {nfet_01v8 1 0.5 VSS EN en_b}
@@ -207,6 +224,15 @@ set logicn {
     {nfet_01v8 1 0.5 VSS EN ena_b}
     {nfet_01v8 1 0.5 VSS timer ena_b}
     {nfet_01v8 2 0.5 VSS ena_b ENA}
+    {nfet_01v8 2 0.5 VSS armed_b rep_off}
+    {nfet_01v8 1 0.5 VSS armed lvl_out}
+    {nfet_01v8 1 0.5 VSS ena_b lvl_out}
+    {nfet_01v8 1 0.5 VSS lvl_out level_b}
+    {nfet_01v8 1 0.5 VSS level_b lvl}
+    {nfet_01v8 1 0.5 latch_low run armed_b}
+    {nfet_01v8 1 0.5 VSS lvl latch_low}
+    {nfet_01v8 1 0.5 VSS armed latch_low}
+    {nfet_01v8 2 0.5 VSS armed_b armed}
 }
 
 # passive row: pnp centroid, core resistors, RZ, divider and the MIMs, just above the VSS rail
@@ -419,7 +445,7 @@ proc field {chan ybot} {
 }
 proc pwells {x0 x1 y0 y1} { R nwell $x0 $y0 $x1 $y1 }
 
-set x0 32.0
+set x0 40.0
 set y [field reg [expr {$top + 0.4}]]
 
 set ybot [expr {$y + 1.0}]
@@ -467,7 +493,7 @@ foreach key [array names trk] {
     lassign [split $key ,] chan net
     lappend chans($net) $chan
 }
-set pinx {EN 6.0 NB 10.5 FIRE 15.0 IPTAT 19.5 ENA 24.0}
+set pinx {EN 6.0 NB 10.5 FIRE 15.0 IPTAT 19.5 ENA 24.0 XTAL 28.5}
 array set spine {VDD 0.8 VSS 1.5}
 array set spine $pinx
 set slot 2.2
@@ -511,7 +537,7 @@ foreach net [array names spine] {
     foreach key [array names trk *,$net] { lappend ys $trk($key) }
     if {$net eq "VDD"} { lappend ys [expr {$H - 1.0}] }
     if {$net eq "VSS"} { lappend ys 1.0 }
-    if {[lsearch -exact {EN NB FIRE IPTAT ENA} $net] >= 0} { lappend ys [expr {$H - 2.9}] }
+    if {[lsearch -exact {EN NB FIRE IPTAT ENA XTAL} $net] >= 0} { lappend ys [expr {$H - 2.9}] }
     set lo [tcl::mathfunc::min {*}$ys]
     set hi [tcl::mathfunc::max {*}$ys]
     R metal1 [expr {$spine($net) - 0.08}] $lo [expr {$spine($net) + 0.08}] $hi
@@ -524,7 +550,7 @@ foreach {net px} $pinx {
     R metal2 [expr {$px - 0.75}] [expr {$H - 3.2}] [expr {$px + 0.75}] $H
     V1 $px [expr {$H - 2.9}]
 }
-set vddx 28.5
+set vddx 31.0
 R metal2 [expr {$vddx - 0.75}] [expr {$H - 1.6}] [expr {$vddx + 0.75}] $H
 V1 [expr {$vddx - 0.3}] [expr {$H - 1.0}]
 V1 [expr {$vddx + 0.3}] [expr {$H - 1.0}]
@@ -541,7 +567,7 @@ port_label VSS metal1 2 0.5 3 1.5 2 inout ground
 set index 3
 foreach {net px} $pinx {
     switch $net {
-        EN { set class input } NB { set class input }
+        EN { set class input } NB { set class input } XTAL { set class input }
         default { set class output }
     }
     port_label $net metal2 [expr {$px - 0.5}] [expr {$H - 1.3}] [expr {$px + 0.5}] [expr {$H - 0.3}] $index $class signal

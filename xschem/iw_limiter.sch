@@ -6,7 +6,8 @@ S {}
 E {}
 T {iw_limiter: differential-pair limiter from D and DREF to G, PTAT tail steered by FIRE} -360 -760 0 0 0.5 0.5 {}
 T {enable inverter} -300 -640 0 0 0.4 0.4 {}
-T {RLS top switch, slow turn-on} 160 -640 0 0 0.4 0.4 {}
+T {minimum: drives only MNO and MGD} -300 -600 0 0 0.25 0.25 {}
+T {RLS top switch} 160 -640 0 0 0.4 0.4 {}
 T {level shift and loads} 540 -640 0 0 0.4 0.4 {}
 T {pair, weak inversion} 340 -240 0 0 0.4 0.4 {}
 T {PTAT tail} 760 80 0 0 0.4 0.4 {}
@@ -38,7 +39,9 @@ N -320 -390 -260 -390 {lab=EN}
 C {iopin.sym} -320 -390 0 1 {name=p_EN lab=EN}
 
 C {sky130_fd_pr/pfet_01v8.sym} 200 -480 0 0 {name=MPG model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1}
-T {holds the switch off} 60 -530 0 0 0.25 0.25 {}
+T {holds the switch off; minimum length, twice
+the nfet's width, to lift PG's 3.2 pF within
+tens of ns once ENA falls} 20 -560 0 0 0.25 0.25 {}
 N 220 -560 220 -510 {lab=VDD}
 C {lab_pin.sym} 220 -480 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 -480 0 0 {name=l6 sig_type=std_logic lab=EN}
@@ -46,15 +49,23 @@ N 220 -450 220 -420 {lab=PG}
 N 220 -420 220 -390 {lab=PG}
 N 220 -420 320 -420 {lab=PG}
 C {lab_wire.sym} 300 -420 0 0 {name=l7 sig_type=std_logic lab=PG}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -360 0 0 {name=MPS model=nfet_01v8 spiceprefix=X W=0.42 L=1 nf=1 mult=1}
-T {about 1 uA pulls PG down} 60 -290 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -360 0 0 {name=MPS model=nfet_01v8 spiceprefix=X W=4 L=1 nf=1 mult=1}
 C {lab_pin.sym} 180 -360 0 0 {name=l8 sig_type=std_logic lab=NB}
-C {lab_pin.sym} 220 -330 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 -330 0 1 {name=l9 sig_type=std_logic lab=PSM}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MPS2 model=nfet_01v8 spiceprefix=X W=4 L=1 nf=1 mult=1}
+C {lab_pin.sym} 180 -250 0 0 {name=l8b sig_type=std_logic lab=NB}
+C {lab_pin.sym} 220 -280 0 1 {name=l9b sig_type=std_logic lab=PSM}
+C {lab_pin.sym} 220 -220 0 1 {name=l9c sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 -250 0 1 {name=l10b sig_type=std_logic lab=VSS}
+T {two hold-stack units in series, four times the
+hold's current (about 5 uA): PG falls past the
+tail pfet's threshold within the trip's time} -120 -200 0 0 0.25 0.25 {}
 C {lab_pin.sym} 220 -360 0 1 {name=l10 sig_type=std_logic lab=VSS}
 N 320 -420 320 -390 {lab=PG}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -360 0 0 {name=CPG[3:0] model=cap_mim_m3_1 spiceprefix=X W=19.9 L=19.9 MF=1}
-T {3.2 pF, so G ramps up over a microsecond or
-more; four units, the kit's MIM stops at 30 um} 260 -300 0 0 0.25 0.25 {}
+T {3.2 pF in four units (the kit's MIM stops at
+30 um): PG falls about 1.4 V/us, so the tail
+switch is on about 0.8 us after enable} 260 -300 0 0 0.25 0.25 {}
 C {lab_pin.sym} 320 -330 0 1 {name=l11 sig_type=std_logic lab=VSS}
 N 320 -420 420 -420 {lab=PG}
 N 420 -420 420 -480 {lab=PG}
@@ -120,12 +131,14 @@ N 200 130 200 200 {lab=IPTAT}
 N 200 200 220 200 {lab=IPTAT}
 N 260 130 260 170 {lab=IPTAT}
 C {sky130_fd_pr/nfet_01v8.sym} 240 200 0 0 {name=MD model=nfet_01v8 spiceprefix=X W=4 L=1 nf=1 mult=1}
-T {IPTAT diode} 130 240 0 0 0.25 0.25 {}
+T {IPTAT diode, a tail unit's size, drawn in
+the tail's row, so the ten units copy it 10:1} 100 240 0 0 0.25 0.25 {}
 C {lab_pin.sym} 260 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
 N 260 230 260 560 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MF model=nfet_01v8 spiceprefix=X W=8 L=0.15 nf=2 mult=1}
-T {under 1 kohm even cold, so the ramp
-sink drops well under a millivolt} 140 0 0 0 0.25 0.25 {}
+T {about 3.2 kohm at slow, so MNS's 0.3 uA
+drops about 1 mV, near 1.5% of the tail;
+short, to keep FIRE's load small} 140 0 0 0 0.25 0.25 {}
 C {lab_pin.sym} 420 100 0 1 {name=l25 sig_type=std_logic lab=VSS}
 N 300 100 380 100 {lab=FIRE}
 C {iopin.sym} 300 100 0 1 {name=p_FIRE lab=FIRE}
@@ -151,7 +164,9 @@ C {lab_pin.sym} 440 400 0 0 {name=l27 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 480 400 0 1 {name=l28 sig_type=std_logic lab=VSS}
 N 480 430 480 560 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 620 400 0 0 {name=MNO model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1}
-T {tail off} 650 440 0 0 0.25 0.25 {}
+T {tail off: minimum, it clamps NT only
+after ENA falls, once MNS has ramped
+the tail down} 650 440 0 0 0.25 0.25 {}
 C {lab_pin.sym} 600 400 0 0 {name=l29 sig_type=std_logic lab=ENB}
 C {lab_pin.sym} 640 400 0 1 {name=l30 sig_type=std_logic lab=VSS}
 N 640 430 640 560 {lab=VSS}

@@ -29,5 +29,8 @@ T {IPTAT} 95 14 0 1 0.2 0.2 {}
 L 4 100 40 120 40 {}
 B 5 117.5 37.5 122.5 42.5 {name=ENA dir=inout}
 T {ENA} 95 34 0 1 0.2 0.2 {}
+L 4 100 60 120 60 {}
+B 5 117.5 57.5 122.5 62.5 {name=XTAL dir=inout}
+T {XTAL} 95 54 0 1 0.2 0.2 {}
 T {@symname} -60 -50 0 0 0.3 0.3 {}
 T {@name} -60 -35 0 0 0.2 0.2 {}

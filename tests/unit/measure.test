@@ -73,15 +73,16 @@ proc level {value} { return [list [list 0.0 $value] [list 1e-3 $value]] }
 
 # 4 MHz clock from 12 us with 100 ns high, READY at 12 us, EN at 1 us, FIRE at 4 us
 proc wake_case {args} {
-    array set option {clock_high 100e-9 fire {} en {} ready {} clock {} supply -400e-6 drain 1.353 end 1e-3}
+    array set option {clock_high 100e-9 fire {} en {} ready {} clock {} supply -400e-6 drain 1.353 end 1e-3 xtal {}}
     array set option $args
     if {$option(fire) eq ""} { set option(fire) [step 4e-6] }
     if {$option(en) eq ""} { set option(en) [step 1e-6] }
     if {$option(ready) eq ""} { set option(ready) [step 12e-6] }
     if {$option(clock) eq ""} { set option(clock) [square 12e-6 250e-9 $option(clock_high) 30] }
+    if {$option(xtal) eq ""} { set option(xtal) [level 0.9] }
     set signals [list $option(en) $option(fire) $option(ready) $option(clock) \
-        [level $option(supply)] [level $option(drain)] [level 1.350]]
-    return [write_table wake.txt "time en fire ready clk i_vdd d dref" [until [rows $signals] $option(end)]]
+        [level $option(supply)] [level $option(drain)] [level 1.350] $option(xtal)]
+    return [write_table wake.txt "time en fire ready clk i_vdd d dref xtal" [until [rows $signals] $option(end)]]
 }
 
 proc figure {result name} {
@@ -163,6 +164,68 @@ test wake-late-second "a late re-enable prints its window's length and the first
     set result [measure::wake [measure::read_table [wake_case en $en ready $ready end 47e-6]] 1.8]
     list [lmap value [figure $result t_ready_us] {format %.2f $value}] [near [figure $result clk_mhz] 4.0 1e-6]
 } -result {{11.00 27.00} 1}
+
+# XTAL at 0.9 V after a ramp from 1.5 to 2 us, with blocks of offset (start, end, volts); EN at
+# 1 us, FIRE at 6 us
+proc settle_case {blocks args} {
+    array set option {en {} fire {} ringing 0.0 header "time en fire xtal"}
+    array set option $args
+    if {$option(en) eq ""} { set option(en) [step 1e-6] }
+    if {$option(fire) eq ""} { set option(fire) [step 6e-6] }
+    set xtal {{0 0} {1.5e-6 0} {2e-6 0.9}}
+    for {set k 1} {$k <= 400} {incr k} {
+        set time [expr {2e-6 + $k * 10e-9}]
+        set value [expr {0.9 + $option(ringing) * sin(2 * acos(-1) * $k / 25.0)}]
+        foreach block $blocks {
+            lassign $block from to offset
+            if {$time > $from && $time <= $to} { set value [expr {$value + $offset}] }
+        }
+        lappend xtal [list $time $value]
+    }
+    lappend xtal {1e-3 0.9}
+    set path [write_table settle.txt $option(header) [until [rows [list $option(en) $option(fire) $xtal]] 8e-6]]
+    return [measure::read_table $path]
+}
+
+proc margin_us {table} { return [expr {[measure::settle_margin $table 1.8] * 1e6}] }
+
+test settle-known "a 20 mV offset until 3 us settles one window past a quarter of its overlap" -body {
+    # the last window over 5 mV starts 62.5 ns before 3 us and ends 187.5 ns after it
+    near [margin_us [settle_case {{2e-6 3e-6 0.02}}]] 2.8125 0.01
+} -result 1
+
+test settle-ringing "ringing of 20 mV at the resonator's period does not count, the ramp does" -body {
+    near [margin_us [settle_case {} ringing 0.02]] 3.787 0.01
+} -result 1
+
+test settle-orders "the latest offset decides, not the largest, in either order and sign" -body {
+    set a [margin_us [settle_case {{2e-6 2.5e-6 0.05} {3e-6 3.5e-6 0.01}}]]
+    set b [margin_us [settle_case {{2e-6 2.5e-6 0.01} {3e-6 3.5e-6 0.05}}]]
+    set c [margin_us [settle_case {{2e-6 2.5e-6 -0.01} {3e-6 3.5e-6 -0.05}}]]
+    list [near $a 2.375 0.01] [near $b 2.275 0.01] [near $c 2.275 0.01]
+} -result {1 1 1}
+
+test settle-fire-falls "a FIRE that falls instead of rising gives no margin" -body {
+    margin_us [settle_case {} fire {{0 1.8} {6e-6 1.8} {6.001e-6 0} {1e-3 0}}]
+} -returnCodes error -match glob -result "FIRE does not rise*"
+
+test settle-no-fire "no FIRE in the first enable period fails" -body {
+    margin_us [settle_case {} fire [level 0.0]]
+} -returnCodes error -match glob -result "FIRE does not rise*"
+
+test settle-en-falls "an EN that only falls fails" -body {
+    margin_us [settle_case {} en {{0 1.8} {1e-6 1.8} {1.001e-6 0} {1e-3 0}}]
+} -returnCodes error -match glob -result "EN never rises"
+
+test settle-no-column "a table without XTAL fails" -body {
+    measure::settle_margin [measure::read_table [write_table noxtal.txt "time en fire" \
+        [until [rows [list [step 1e-6] [step 6e-6]]] 8e-6]]] 1.8
+} -returnCodes error -match glob -result "*no column xtal*"
+
+test wake-settle "the wake figures carry the settle margin of the first enable period" -body {
+    set result [measure::wake [measure::read_table [wake_case]] 1.8]
+    list [near [figure $result settle_margin_us] 3.0 0.01] [lindex $result 1]
+} -result {1 {}}
 
 test duty-known "40 percent high" -body {
     set path [write_table duty.txt "time ready clk" [rows [list [step 12e-6] [square 12e-6 250e-9 100e-9 30]]]]
