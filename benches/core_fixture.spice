@@ -1,5 +1,6 @@
 * Iriwake core enabled from a settled supply, with the squarer as its load on D and DREF
 .include spice/iw_core.spice
+.include benches/core_settled.spice
 
 * supplies, IREF with its compliance at VDD, enable
 VDD vdd 0 {vdd}
@@ -12,3 +13,6 @@ REN en_drive en 1k
 Xcore vdd 0 xtal iref en d dref nb ena fire iw_core
 Xsquarer vdd 0 d dref ena nb 0 clkraw iw_squarer
 CCLKRAW clkraw 0 20f
+
+* the squarer's latch on one side: D and DREF sit within its hysteresis at the operating point
+.nodeset v(clkraw)={vdd} v(xsquarer.gate_out)=0 v(xsquarer.stage)={vdd}

@@ -1,5 +1,6 @@
 * Iriwake core alone: real part of the pin impedance at 4 MHz after enable and FIRE, 30 pF shunt
 .include spice/iw_core.spice
+.include benches/core_settled.spice
 
 * supplies, IREF with its compliance at VDD, enable
 VDD vdd 0 {vdd}
@@ -18,11 +19,19 @@ IAC 0 xtal dc 0 ac 1
 .control
 op
 let fired = v(fire) gt 0.7 * v(vdd)
+* a transient operating point can leave a latch anywhere, so the interlock and the tail switch
+* are checked as well
+let settled = v(xcore.xstartup.armed) gt 0.7 * v(vdd) and v(xcore.xlimiter.pg) lt 0.3 * v(vdd)
 set fired_value = $&fired
+set settled_value = $&settled
 ac lin 1 4e6 4e6
 let re_ohm = real(v(xtal))
 if $fired_value
-  echo "re_ohm = $&re_ohm"
+  if $settled_value
+    echo "re_ohm = $&re_ohm"
+  else
+    echo "core_zpin: the interlock is not latched or the tail switch is off, no figure"
+  end
 else
   echo "core_zpin: FIRE is low at the operating point, no figure"
 end

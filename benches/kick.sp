@@ -7,9 +7,10 @@ CSH xtal kick 30p
 VKICK kick 0 PWL(0 0 0.5u 0 0.501u 10m)
 
 .control
-save v(xtal) v(fire) v(vdd)
+save v(xtal) v(fire) v(vdd) v(xcore.xstartup.armed)
 tran 0.5n 2.6u
 meas tran fire_level find v(fire) at=0.5u
+meas tran armed_level find v(xcore.xstartup.armed) at=0.5u
 meas tran supply find v(vdd) at=0.5u
 meas tran before find v(xtal) at=0.499u
 meas tran after max v(xtal) from=0.5u to=0.52u
@@ -24,10 +25,14 @@ print step worst
 if fire_level lt 0.7 * supply
   echo "kick: FIRE is low at the kick, no figure"
 else
-  if step lt 7e-3
-    echo "kick: the pin's own step is under 7 mV, no figure"
+  if armed_level lt 0.7 * supply
+    echo "kick: the interlock is not latched at the kick, no figure"
   else
-    echo "residual_db = $&residual_db"
+    if step lt 7e-3
+      echo "kick: the pin's own step is under 7 mV, no figure"
+    else
+      echo "residual_db = $&residual_db"
+    end
   end
 end
 .endc

@@ -15,11 +15,15 @@ op
 let rls = 1 / abs(i(vrcopy))
 let tail = (v(xcore.xlimiter.t0) - v(xcore.xlimiter.t)) / rls
 let fired = v(fire) gt 0.7 * v(vdd)
+* FIRE high already needs the interlock latched; the latch and the tail switch are checked too,
+* since a transient operating point can leave a latch anywhere
+let settled = v(xcore.xstartup.armed) gt 0.7 * v(vdd) and v(xcore.xlimiter.pg) lt 0.3 * v(vdd)
 let iptat_volts = v(xcore.iptat)
 print v(fire) v(ena) v(xtal) v(d) v(dref) v(xcore.xlimiter.nt) v(xcore.xlimiter.s) tail iptat_volts
 * vectors die with their plot, so the first operating point is kept in variables
 set tail_value = $&tail
 set fired_value = $&fired
+set settled_value = $&settled
 
 * IPTAT from the copy of its diode at the same voltage; the tail mirror is ten diodes
 alter vdcopy dc = $&iptat_volts
@@ -35,7 +39,11 @@ ac lin 1 4e6 4e6
 let re_ohm = real(v(xtal))
 if $fired_value
   if $tail_on_value
-    echo "re_ohm = $&re_ohm"
+    if $settled_value
+      echo "re_ohm = $&re_ohm"
+    else
+      echo "zpin: the interlock is not latched or the tail switch is off, no figure"
+    end
   else
     echo "zpin: the tail is not fired (under half of ten times IPTAT), no figure"
   end

@@ -116,7 +116,7 @@ set pu {pfet_01v8 2 2 VDD pgate}
 set mirror {}
 foreach d {IPTAT IPTAT IPTAT IPTAT kick IPTAT IPTAT IPTAT IPTAT
            vref1 pgate vref vref1 pgate vref vref pgate vref1 vref pgate vref1
-           IPTAT IPTAT IPTAT IPTAT kick IPTAT IPTAT IPTAT IPTAT alive tail_mid tail_mid} {
+           IPTAT IPTAT IPTAT IPTAT kick IPTAT IPTAT IPTAT IPTAT alive lvl_tail lvl_tail} {
     lappend mirror [concat $pu $d]
 }
 set logicp {
@@ -146,7 +146,6 @@ set logicp {
     {pfet_01v8 4 0.5 VDD EN ena_mid}
     {pfet_01v8 4 0.5 ena_mid timer ena_b}
     {pfet_01v8 4 0.5 VDD ena_b ENA}
-    {pfet_01v8 2 0.5 tail_mid armed lvl_tail}
     {pfet_01v8 1 0.5 VDD lvl_out level_b}
     {pfet_01v8 2 0.5 VDD level_b lvl}
     {pfet_01v8 2 0.5 VDD run armed_b}
@@ -182,7 +181,6 @@ set analog [list $m1 $m2 $m2 $m1 $m2 $m1 $m1 $m2 \
     {nfet_01v8 1 20 VSS NB alive} \
     {nfet_01v8 2 4 VSS lvl_diode lvl_diode} \
     {nfet_01v8 2 4 VSS lvl_diode lvl_out} \
-    {nfet_01v8 3 0.5 xrep VDD VDD} \
     {nfet_01v8 3 0.5 xrep VDD VDD}]
 set sinks {}
 foreach d {amp_tail unbal amp_tail unbal amp_tail unbal amp_tail unbal unbal} {
@@ -192,7 +190,7 @@ set stack {sink stack1 stack2 stack3 stack4 stack5 stack6 stack7 VSS}
 for {set i 0} {$i < 8} {incr i} {
     lappend sinks [list nfet_01v8 4 1 [lindex $stack [expr {$i + 1}]] NB [lindex $stack $i]]
 }
-lappend sinks {nfet_01v8 4 1 rep_off NB xrep}
+lappend sinks {nfet_01v8 2 1 VSS NB xrep}
 set logicn {
     {nfet_01v8 1 0.5 VSS ena_b cgate}
     {nfet_01v8 1 0.5 VSS ena_b emit1}
@@ -224,7 +222,6 @@ set logicn {
     {nfet_01v8 1 0.5 VSS EN ena_b}
     {nfet_01v8 1 0.5 VSS timer ena_b}
     {nfet_01v8 2 0.5 VSS ena_b ENA}
-    {nfet_01v8 2 0.5 VSS armed_b rep_off}
     {nfet_01v8 1 0.5 VSS armed lvl_out}
     {nfet_01v8 1 0.5 VSS ena_b lvl_out}
     {nfet_01v8 1 0.5 VSS lvl_out level_b}

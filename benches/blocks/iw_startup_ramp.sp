@@ -16,8 +16,17 @@ Bnb20_off nb20 0 i=v(nb20)/1k*(0.5-0.5*tanh((v(ena20)-v(vdd20)/2)/0.05))
 XMB20 nb20 nb20 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * devices under test
-Xdut1 vdd1 0 en1 nb1 fire1 iptat1 ena1 iw_startup
-Xdut20 vdd20 0 en20 nb20 fire20 iptat20 ena20 iw_startup
+Xdut1 vdd1 0 en1 nb1 fire1 iptat1 ena1 xtal1 iw_startup
+Xdut20 vdd20 0 en20 nb20 fire20 iptat20 ena20 xtal20 iw_startup
+
+* the pin: a bench copy of one amplifier unit at half its current, so it settles a little above
+* the interlock's replica level
+XMX1 vdd1 vdd1 xtal1 0 sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+IX1 xtal1 0 5u
+CX1 xtal1 0 30p
+XMX20 vdd20 vdd20 xtal20 0 sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+IX20 xtal20 0 5u
+CX20 xtal20 0 30p
 
 * loads
 XML1 iptat1 iptat1 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

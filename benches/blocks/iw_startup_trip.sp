@@ -9,7 +9,13 @@ BIREF vdd iref I=10u*(1-exp(-max(v(vdd)-v(iref),0)/0.05))
 Xbias vdd 0 iref ena nb pb iw_bias
 
 * device under test
-Xdut vdd 0 en nb fire iptat ena iw_startup
+Xdut vdd 0 en nb fire iptat ena xtal iw_startup
+
+* the pin: a bench copy of one amplifier unit at half its current, so it settles a little above
+* the interlock's replica level
+XMX vdd vdd xtal 0 sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+IX xtal 0 5u
+CX xtal 0 30p
 
 * loads
 XML iptat iptat 0 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
