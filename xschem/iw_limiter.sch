@@ -39,9 +39,9 @@ N -320 -390 -260 -390 {lab=EN}
 C {iopin.sym} -320 -390 0 1 {name=p_EN lab=EN}
 
 C {sky130_fd_pr/pfet_01v8.sym} 200 -480 0 0 {name=MPG model=pfet_01v8 spiceprefix=X W=0.84 L=0.15 nf=1 mult=1}
-T {holds the switch off; minimum length, twice
-the nfet's width, to lift PG's 3.2 pF within
-tens of ns once ENA falls} 20 -560 0 0 0.25 0.25 {}
+T {holds the switch off; W 0.84 at minimum length
+lifts PG's 3.2 pF against the 5 uA pull-down
+within tens of ns once ENA falls} 20 -560 0 0 0.25 0.25 {}
 N 220 -560 220 -510 {lab=VDD}
 C {lab_pin.sym} 220 -480 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 180 -480 0 0 {name=l6 sig_type=std_logic lab=EN}
@@ -136,9 +136,9 @@ the tail's row, so the ten units copy it 10:1} 100 240 0 0 0.25 0.25 {}
 C {lab_pin.sym} 260 200 0 1 {name=l24 sig_type=std_logic lab=VSS}
 N 260 230 260 560 {lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 100 0 0 {name=MF model=nfet_01v8 spiceprefix=X W=8 L=0.15 nf=2 mult=1}
-T {about 3.2 kohm at slow, so MNS's 0.3 uA
-drops about 1 mV, near 1.5% of the tail;
-short, to keep FIRE's load small} 140 0 0 0 0.25 0.25 {}
+T {about 3.2 kohm at slow, where MNS's 0.3 uA
+drops about 1 mV across it; short, to keep
+FIRE's load small} 140 0 0 0 0.25 0.25 {}
 C {lab_pin.sym} 420 100 0 1 {name=l25 sig_type=std_logic lab=VSS}
 N 300 100 380 100 {lab=FIRE}
 C {iopin.sym} 300 100 0 1 {name=p_FIRE lab=FIRE}
