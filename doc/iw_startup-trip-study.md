@@ -54,14 +54,28 @@ much further without a slow mirror pole in the loop.
 
 ## Trip window and the ramp budget
 
-At slow the ramp difference is close to the reference's lateness in the 1 us ramp plus
-12.3 us/V times (1.62 V minus the trip). The lateness here is the time from the supply reaching
-1.62 V to the supply-good edge that starts the hold which fires. In a scratch 1 us ramp it is
-0.23 to 0.44 us at slow over ten mismatch samples (0.26 to 0.31 us at typical).
+The hold starts at the later of supply good and the interlock's latch (XTAL at a replica of its
+level, see the failure note on FIRE before the pin reaches its level). In the 20 us ramp the interlock's
+level flag is up long before the trip, so the hold starts at the trip. At slow the ramp
+difference is then close to the lateness in the 1 us ramp plus 12.3 us/V times (1.62 V minus the
+trip). The lateness is the time from the supply reaching 1.62 V to the later of the supply-good
+edge and the latch. Before the interlock it was the reference's alone, 0.23 to 0.44 us at slow
+over ten mismatch samples in a scratch 1 us ramp (0.26 to 0.31 us at typical).
+
+The interlock adds nothing to it at slow. Its comparator's tail is a copy of the reference's PTAT
+current, so the level flag cannot rise before the reference runs, and by then XTAL has followed
+the supply. In a scratch copy of the ramp bench on the schematic (slow, ten mismatch samples) the
+latch came 2 ns after supply good in every sample, 0.30 to 0.36 us after the supply reached
+1.62 V in the 1 us ramp. In the 20 us ramp the level flag rose 3.9 to 4.3 us before the supply
+reached 1.62 V and the trip came 0.25 to 0.78 us before it. FIRE came 0.60 to 1.11 us later in
+the 1 us ramp than in the 20 us ramp, which is the ramp difference up to the spread of the
+growth after FIRE. On the extracted core at slow without mismatch the ramp bench reads 13.93 and
+13.55 us, a difference of 0.39 us.
 
 The trip window is 1.51 to 1.59 V. The ceiling leaves 30 mV under 1.62 V. The floor
-costs 12.3 x 0.11 = 1.35 us of ramp difference, so with a lateness target of at most 0.45 us a
-part at the floor still has 0.2 us of margin under the 2 us limit. The ten samples of the trip
+costs 12.3 x 0.11 = 1.35 us of ramp difference, so with a lateness target of at most 0.45 us
+(for the later of supply good and the latch) a part at the floor still has 0.2 us of margin
+under the 2 us limit. The ten samples of the trip
 row read 1.535 to 1.579 V at slow and 1.540 to 1.580 V at fast, inside that window with about
 25 mV and 10 mV to spare.
 
