@@ -54,7 +54,7 @@ the resistor corners and the pin stays stable with 30 pF and no crystal.
 | iw_bias | VDD VSS IREF EN NB PB | nfet diode behind a transmission-gate switch, nfet and pfet lines; EN is ENA | 20 uA with IREF |
 | iw_amp | VDD VSS XTAL G D DREF NB EN | M3 as 25 units, R2 as five parallel 9 kohm units, I3 sink of 25 long units (W12 L6) fed from a local copy of NB, a one-unit replica into 25 R2 for DREF | 280 uA |
 | iw_limiter | VDD VSS D DREF G FIRE IPTAT EN NB | weak-inversion pair (W/L 600, two halves each in a common centroid), R1 near 1 kohm and its twin, RLS, Cc of 5.5 pF, tail of ten IPTAT units steered by FIRE | 100 uA at 27 C |
-| iw_startup | VDD VSS EN NB FIRE IPTAT ENA | 1:8 pnp ΔVbe reference with a static start-up path; a comparator of the divided supply against the reference's bandgap node, qualified by the reference's balance (rising trip 1.51 to 1.59 V); 3 us hold, FIRE driver, enable delay | 14 uA plus IPTAT |
+| iw_startup | VDD VSS EN NB FIRE IPTAT ENA XTAL | 1:8 pnp ΔVbe reference with a static start-up path; a comparator of the divided supply against the reference's bandgap node, qualified by the reference's balance (rising trip 1.51 to 1.59 V); interlock (a replica of XTAL's level before FIRE, a comparator and a latch); 3 us hold, FIRE driver, enable delay | 20 uA plus IPTAT |
 | iw_squarer | VDD VSS D DREF EN NB READY CLKRAW | nfet-input comparator, hysteresis about 40 mV until READY and 10 mV after, CLKRAW low when off | 20 uA |
 | iw_qualifier | CLKRAW EN FIRE CLK READY | SystemVerilog; counts 32 CLKRAW edges after FIRE, then opens the kit's clock-gating cell (dlclkp_1) | kit cells only |
 
@@ -68,8 +68,8 @@ qualifier closes its gate.
 
 | Step | Enable (EN rises, supply settled) | Disable (EN falls) |
 |---|---|---|
-| 1 | ENA rises at once; the bias and the reference start; the limiter's RLS switch turns on slowly and G and XTAL rise to their DC level | FIRE falls within 4 ns; the qualifier closes the gate at the next CLKRAW low and drops READY with CLK |
-| 2 | once VDD is above the rising trip, the 3 us hold runs; below the falling trip it is cleared | the tail current ramps down over about 1 us |
+| 1 | ENA rises at once; the bias and the reference start; PG falls at about 1.4 V/us, the limiter's RLS switch turns on and G and XTAL rise to their DC level | FIRE falls within 4 ns; the qualifier closes the gate at the next CLKRAW low and drops READY with CLK |
+| 2 | once VDD is above the rising trip and XTAL has reached a replica of its level, the interlock latches and the 3 us hold runs; EN low or the falling trip clears both, and FIRE's own drop of XTAL does not | the tail current ramps down over about 1 us |
 | 3 | FIRE steers I2 into the pair; G falls by RLS I2 + A and kicks the crystal | ENA falls; G and XTAL are pulled to VSS by long devices, then every branch is off |
 | 4 | the envelope grows and the squarer starts toggling | |
 | 5 | the qualifier counts 35 CLKRAW edges (2 to release its reset, then 32) and releases CLK with READY | |
