@@ -25,6 +25,7 @@
 .nodeset v(xcore.xlimiter.t)={vdd - 0.3} v(xcore.xlimiter.s)={vdd - 1.13}
 .nodeset v(xtal)={vdd - 1.15} v(d)={vdd - 0.44} v(dref)={vdd - 0.44} v(xcore.xamp.nbl)=0.73
 
-* more iterations for Newton's first attempt, which starts from these values, and 1 Tohm from
-* each node to ground (under 2 pA) so that no node is left without a DC path
-.option itl1=1000 rshunt=1e12
+* more iterations for Newton's first attempt, which starts from these values, 1 Tohm from each
+* node to ground (under 2 pA) so that no node is left without a DC path, and KLU, with which the
+* typical corner converges without gmin stepping (these decks run no .noise)
+.option itl1=1000 rshunt=1e12 klu
