@@ -236,8 +236,25 @@ proc measure::settle_margin {table vdd {period 0.25e-6} {tolerance 5e-3}} {
         set previous $value
         if {$t > $fire} break
     }
-    set integral [list $times $areas $values]
-    set final [expr {([integral_at $integral $fire] - [integral_at $integral [expr {$fire - $period}]]) / $period}]
+
+    # integral from the first kept sample to t, linear between samples
+    set integral_at {{times areas values t} {
+        set low 0
+        set high [expr {[llength $times] - 1}]
+        if {$t <= [lindex $times 0]} { return 0.0 }
+        if {$t >= [lindex $times $high]} { return [lindex $areas $high] }
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            if {[lindex $times $middle] <= $t} { set low $middle } else { set high $middle }
+        }
+        set t0 [lindex $times $low]
+        set v0 [lindex $values $low]
+        set v1 [lindex $values $high]
+        set value [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ([lindex $times $high] - $t0)}]
+        return [expr {[lindex $areas $low] + 0.5 * ($v0 + $value) * ($t - $t0)}]
+    }}
+    set before [apply $integral_at $times $areas $values [expr {$fire - $period}]]
+    set final [expr {([apply $integral_at $times $areas $values $fire] - $before) / $period}]
 
     set settled $start
     set step [expr {$period / 50.0}]
@@ -245,28 +262,10 @@ proc measure::settle_margin {table vdd {period 0.25e-6} {tolerance 5e-3}} {
         set from [expr {[lindex $times 0] + $k * $step}]
         set to [expr {$from + $period}]
         if {$to > $fire} break
-        set mean [expr {([integral_at $integral $to] - [integral_at $integral $from]) / $period}]
-        if {abs($mean - $final) > $tolerance} { set settled $to }
+        set area [expr {[apply $integral_at $times $areas $values $to] - [apply $integral_at $times $areas $values $from]}]
+        if {abs($area / $period - $final) > $tolerance} { set settled $to }
     }
     return [expr {$fire - $settled}]
-}
-
-# integral of a sampled signal from its first sample to t, linear between samples
-proc measure::integral_at {integral t} {
-    lassign $integral times areas values
-    set low 0
-    set high [expr {[llength $times] - 1}]
-    if {$t <= [lindex $times 0]} { return 0.0 }
-    if {$t >= [lindex $times $high]} { return [lindex $areas $high] }
-    while {$high - $low > 1} {
-        set middle [expr {($low + $high) / 2}]
-        if {[lindex $times $middle] <= $t} { set low $middle } else { set high $middle }
-    }
-    set t0 [lindex $times $low]
-    set v0 [lindex $values $low]
-    set v1 [lindex $values $high]
-    set value [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ([lindex $times $high] - $t0)}]
-    return [expr {[lindex $areas $low] + 0.5 * ($v0 + $value) * ($t - $t0)}]
 }
 
 # time from the supply reaching 1.62 V to READY, and whether READY was later than the table

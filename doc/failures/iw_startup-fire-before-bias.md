@@ -29,5 +29,12 @@ and the re-enable. FIRE now follows the interlock rather than the trip after an 
 settled supply, which costs about 0.2 us at typical. The replica and the comparator add 6 uA to the
 running current (428.5 uA at typical).
 
+A comparator that waits for a level could hold FIRE off for ever, for example if XTAL never got
+within its threshold of the replica. The fire_open_slow row of the crossings configuration runs
+the core cold at slow (ss, 1.62 V, -40 C) on both supply ramps with the resonator removed: FIRE
+came 4.00 us (1 us ramp) and 3.08 us (20 us ramp) after the supply reached 1.62 V, on the
+schematic.
+
 Runs: `signoff sim signoff/iriwake.toml wake --corner typical,slow --samples 0` (extracted core),
+`signoff sim signoff/iw_crossings.toml fire_open --corner slow` (schematic),
 and scratch copies of the wake bench on the schematic before and after the change.
