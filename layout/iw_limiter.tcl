@@ -141,8 +141,8 @@ via1 7.6 8.4
 rect metal1 2.85 7.3 99.4 7.7
 rect metal1 7.45 8.2 92.65 8.6
 
-# PG pull-down, two units in series above the bias lines: PG, PSM and VSS on metal1 bars,
-# gates down to NB on metal2 across the ENB line, VSS down to the rail on metal2
+# PG pull-down: two units in series above the bias lines; the gates and VSS cross the ENB line
+# on metal2 to reach NB and the rail
 set y_ps 13.0
 place $n_unit XMPS 18.0 $y_ps
 place $n_unit XMPS2 22.0 $y_ps
