@@ -69,8 +69,8 @@ latch came 2 ns after supply good in every sample, 0.30 to 0.36 us after the sup
 1.62 V in the 1 us ramp. In the 20 us ramp the level flag rose 3.9 to 4.3 us before the supply
 reached 1.62 V and the trip came 0.25 to 0.78 us before it. FIRE came 0.60 to 1.11 us later in
 the 1 us ramp than in the 20 us ramp, which is the ramp difference up to the spread of the
-growth after FIRE. On the extracted core at slow without mismatch the ramp bench reads 13.93 and
-13.55 us, a difference of 0.39 us.
+growth after FIRE. On the extracted core at slow the ramp bench reads 13.93 and 13.55 us without
+mismatch, a difference of 0.39 us, and differences of 0.22 to 1.27 us over ten samples.
 
 The trip window is 1.51 to 1.59 V. The ceiling leaves 30 mV under 1.62 V. The floor
 costs 12.3 x 0.11 = 1.35 us of ramp difference, so with a lateness target of at most 0.45 us
