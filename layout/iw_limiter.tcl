@@ -49,7 +49,7 @@ set pair_dummy [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.
 set tail_unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 1 nf 1 guard 0]
 set fire_switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 2 guard 1]
 set n_long [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 4 nf 1 guard 1]
-set n_unit [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 1 nf 1 guard 1]
+set n_pull [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 4 nf 1 guard 1]
 set n_short [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1 guard 1]
 set p_switch [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 5 l 0.15 nf 4 guard 1]
 set p_small [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 0.84 l 0.15 nf 1 guard 1]
@@ -141,21 +141,24 @@ via1 7.6 8.4
 rect metal1 2.85 7.3 99.4 7.7
 rect metal1 7.45 8.2 92.65 8.6
 
-# PG pull-down: two units in series above the bias lines; the gates and VSS cross the ENB line
-# on metal2 to reach NB and the rail
+# PG pull-down: two long units in series above the bias lines; the gates and VSS cross the ENB
+# line on metal2 to reach NB and the rail. The unit is L = 4, so its drains sit 2.145 um from its
+# centre and its guard ring 2.63 um.
 set y_ps 13.0
-place $n_unit XMPS 18.0 $y_ps
-place $n_unit XMPS2 22.0 $y_ps
-rect metal1 13.4 [expr {$y_ps - 0.2}] 17.47 [expr {$y_ps + 0.2}]
+set x_ps 17.5
+set x_ps2 24.5
+place $n_pull XMPS $x_ps $y_ps
+place $n_pull XMPS2 $x_ps2 $y_ps
+rect metal1 13.4 [expr {$y_ps - 0.2}] [expr {$x_ps - 2.03}] [expr {$y_ps + 0.2}]
 via1 13.6 $y_ps
-rect metal1 18.53 [expr {$y_ps - 0.2}] 21.47 [expr {$y_ps + 0.2}]
-rect metal1 22.53 [expr {$y_ps - 0.2}] 23.9 [expr {$y_ps + 0.2}]
-mcon 23.13 $y_ps
-via1 23.65 $y_ps
-rect metal2 23.5 1.1 23.8 [expr {$y_ps + 0.3}]
-via1 23.65 1.3
-rect li 19.0 [expr {$y_ps + 2.4}] 20.9 [expr {$y_ps + 2.7}]
-foreach x_gate {18.0 22.0} {
+rect metal1 [expr {$x_ps + 2.03}] [expr {$y_ps - 0.2}] [expr {$x_ps2 - 2.03}] [expr {$y_ps + 0.2}]
+rect metal1 [expr {$x_ps2 + 2.03}] [expr {$y_ps - 0.2}] [expr {$x_ps2 + 3.4}] [expr {$y_ps + 0.2}]
+mcon [expr {$x_ps2 + 2.63}] $y_ps
+via1 [expr {$x_ps2 + 3.15}] $y_ps
+rect metal2 [expr {$x_ps2 + 3.0}] 1.1 [expr {$x_ps2 + 3.3}] [expr {$y_ps + 0.3}]
+via1 [expr {$x_ps2 + 3.15}] 1.3
+rect li [expr {$x_ps + 2.5}] [expr {$y_ps + 2.4}] [expr {$x_ps2 - 2.5}] [expr {$y_ps + 2.7}]
+foreach x_gate [list $x_ps $x_ps2] {
     rect metal1 [expr {$x_gate - 0.48}] [expr {$y_ps - 2.7}] [expr {$x_gate + 0.48}] [expr {$y_ps - 2.16}]
     via1 $x_gate [expr {$y_ps - 2.5}]
     rect metal2 [expr {$x_gate - 0.15}] 7.3 [expr {$x_gate + 0.15}] [expr {$y_ps - 2.2}]

@@ -49,17 +49,18 @@ N 220 -450 220 -420 {lab=PG}
 N 220 -420 220 -390 {lab=PG}
 N 220 -420 320 -420 {lab=PG}
 C {lab_wire.sym} 300 -420 0 0 {name=l7 sig_type=std_logic lab=PG}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -360 0 0 {name=MPS model=nfet_01v8 spiceprefix=X W=4 L=1 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -360 0 0 {name=MPS model=nfet_01v8 spiceprefix=X W=4 L=4 nf=1 mult=1}
 C {lab_pin.sym} 180 -360 0 0 {name=l8 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 220 -330 0 1 {name=l9 sig_type=std_logic lab=PSM}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MPS2 model=nfet_01v8 spiceprefix=X W=4 L=1 nf=1 mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -250 0 0 {name=MPS2 model=nfet_01v8 spiceprefix=X W=4 L=4 nf=1 mult=1}
 C {lab_pin.sym} 180 -250 0 0 {name=l8b sig_type=std_logic lab=NB}
 C {lab_pin.sym} 220 -280 0 1 {name=l9b sig_type=std_logic lab=PSM}
 C {lab_pin.sym} 220 -220 0 1 {name=l9c sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -250 0 1 {name=l10b sig_type=std_logic lab=VSS}
-T {two hold-stack units in series, four times the
-hold's current (about 5 uA): PG falls past the
-tail pfet's threshold within the trip's time} -120 -200 0 0 0.25 0.25 {}
+T {two W4 L4 units in series, the W/L of the hold's
+eight-unit stack, so PG slews with the hold current
+(about 1.2 uA). Faster, G and XTAL jump up in 0.1 us
+and 30 pF draws over 300 uA from the resonator} -120 -200 0 0 0.25 0.25 {}
 C {lab_pin.sym} 220 -360 0 1 {name=l10 sig_type=std_logic lab=VSS}
 N 320 -420 320 -390 {lab=PG}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 -360 0 0 {name=CPG[3:0] model=cap_mim_m3_1 spiceprefix=X W=19.9 L=19.9 MF=1}

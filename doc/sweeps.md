@@ -14,6 +14,7 @@ benches/sweeps/rules.mk holds the make targets:
 | `make sweep-enable-gap` | the gap bench at each EN-low time, typical and slow corners |
 | `make sweep-disable-phase` | the lock bench, then the phase bench at 16 EN falls, typical and slow corners |
 | `make sweep-enable-gap-CORNER`, `make sweep-disable-phase-CORNER` | one corner (typical, slow or fast) |
+| `make sweep-supply-dip` | the dip bench at slow, typical and fast, and at 1.62 V hot with ss and ff |
 
 Each target runs `signoff sim` on benches/sweeps/sweeps.toml with two runs at a time, and
 benches/sweeps/measure_sweeps.tcl turns each run's table into figures. The rows of that
@@ -151,3 +152,30 @@ Every point met its bars. The pattern is that of the typical corner, with the ga
 1.4 ns after EN in a low phase. The last CLK pulse narrows in the same way, to 113.8 ns for a fall
 just after a CLKRAW rise (k = 0 to 4), against the running clock's 115.5 ns.
 
+
+## Supply dip
+
+The dip bench runs to READY and then lowers the supply, the host's logic supply and EN together
+by 150 mV at 20 us, for 2 us at the bottom with 100 ns edges. The run ends 25.2 us after the
+supply is back. The measurement counts FIRE's and READY's falls over the run, and where they
+fell it gives the time from the supply's return to FIRE's new rise (re-fire) and to READY's
+return. The narrowest CLK phase is taken over the whole run and must be at least 50 ns.
+
+A dip from 1.62 V crosses the falling trip (about 1.47 V, see the datasheet), so the start-up
+control reads a brown-out. It clears the hold, the interlock's latch and FIRE, the qualifier
+drops READY, and the enable sequence runs again once the supply is back. From 1.8 and 1.98 V
+the dip stays above the falling trip and nothing moves.
+
+Figures from `make sweep-supply-dip` on revision fd769ef (extracted core, nominal devices):
+
+| Corner | Supply | FIRE falls | READY falls | Re-fire | READY back | Narrowest CLK phase |
+|---|---|---|---|---|---|---|
+| slow (ss, -40 C) | 1.62 V | 1 | 1 | 4.43 us | 13.81 us | 111.9 ns |
+| ss, 85 C | 1.62 V | 1 | 1 | 4.95 us | 13.92 us | 122.1 ns |
+| ff, 85 C | 1.62 V | 1 | 1 | 3.90 us | 12.89 us | 119.4 ns |
+| typical | 1.8 V | 0 | 0 | | | 114.9 ns |
+| fast (ff, 85 C) | 1.98 V | 0 | 0 | | | 117.7 ns |
+
+Every run meets the 50 ns phase, and where READY fell it came back within the 25 us of a
+wake-up. The dip_wake row of the scratch configuration reads "not measured" at typical and fast,
+where READY never fell.
