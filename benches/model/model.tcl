@@ -348,7 +348,14 @@ proc model::trip {times supply ok_b from} {
     set half [lmap value $supply { expr {$value / 2} }]
     set margin [lmap o $ok_b h $half { expr {$o - $h} }]
     set good [crossing $times $margin 0 fall $from]
-    set bad [crossing $times $margin 0 rise $good]
+    # The comparator can chatter for some nanoseconds as it crosses a trip (seen at fast), so the
+    # falling trip is read only once the sweep has turned down from its top.
+    set top [tcl::mathfunc::max {*}$supply]
+    set turn $good
+    foreach time $times value $supply {
+        if {$value >= $top - 1e-6 && $time > $turn} { set turn $time }
+    }
+    set bad [crossing $times $margin 0 rise $turn]
     return [list [value_at $times $supply $good] [value_at $times $supply $bad]]
 }
 

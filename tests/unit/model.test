@@ -148,6 +148,24 @@ test trip-known {rising then falling trip} -body {
     lmap value [model::trip $times $supply $ok_b 0] { format %.2f $value }
 } -result {1.55 1.45}
 
+test trip-chatter {ok_b chattering just after the rising trip does not read as the falling trip} -body {
+    set times {}
+    set supply {}
+    set ok_b {}
+    set good 0
+    for {set i 0} {$i <= 1000} {incr i} {
+        set v [expr {$i <= 500 ? 1.3 + 0.0012 * $i : 1.9 - 0.0012 * ($i - 500)}]
+        if {$v >= 1.55} { set good 1 }
+        if {$v <= 1.45} { set good 0 }
+        # one sample back high two steps after the trip
+        set glitch [expr {$i == 214}]
+        lappend times [expr {$i * 1e-7}]
+        lappend supply $v
+        lappend ok_b [expr {$good && !$glitch ? 0.0 : $v}]
+    }
+    lmap value [model::trip $times $supply $ok_b 0] { format %.2f $value }
+} -result {1.55 1.45}
+
 test trip-start {ok_b low while the supply comes up from zero is not a trip} -body {
     set times {0 1e-6 2e-6 3e-6 4e-6 5e-6 6e-6 7e-6 8e-6}
     set supply {0 0.2 1.3 1.3 1.5 1.6 1.5 1.4 1.3}
