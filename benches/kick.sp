@@ -8,7 +8,7 @@ VKICK kick 0 PWL(0 0 0.5u 0 0.501u 10m)
 
 .control
 save v(xtal) v(fire) v(vdd) v(xcore.xstartup.armed)
-tran 0.5n 2.6u
+tran 1n 2.6u
 meas tran fire_level find v(fire) at=0.5u
 meas tran armed_level find v(xcore.xstartup.armed) at=0.5u
 meas tran supply find v(vdd) at=0.5u

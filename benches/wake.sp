@@ -18,11 +18,11 @@ save v(en) v(xmacro.fire) v(ready) v(clk) i(vdd) v(xmacro.d) v(xmacro.dref) v(xt
 
 * Each enable period ends at READY, or 25.2 us after EN when READY is late, so that a late
 * wake-up still leaves a window longer than the limit. ngspice clears a stop once it fires,
-* and every later stop is set afresh. The 4 ns step keeps the trapezoidal rule's low reading of
-* the crystal's frequency near 0.05%.
+* and every later stop is set afresh. At the 5 ns step the trapezoidal rule reads the crystal's
+* frequency up to 0.1% low (0.09% at slow), against a row 2.5% wide on either side.
 stop when v(ready) > $&half
 stop when time > 26.2u
-tran 4n 70u
+tran 5n 70u
 
 * EN falls 4.93 us after READY, some 19.2 clock periods, which holds the 16 periods measured
 * after READY and puts the fall early in a CLK high phase at every corner, where the gate has to
