@@ -221,11 +221,11 @@ its layout (capacitance only) unless the row says schematic.
        (identical). Done.
    * - model-limit-swing
      - minor
-     - The model's swing at D settles 20% above the transistors' (243 against 203 mV at
-       typical), so its drive level with a real crystal reads high.
-     - None. The amplifier's compression at large swings is left out of the model, and the
-       wake-up is set by the start, the hold and the count, not by the limited swing.
-     - ``model_agree``: 3.2%, 5.3% and 0.9% at typical, slow and fast. The drive level in doc/model.md is given as an upper bound.
+     - The model's swing at D settled 20% above the transistors' (243 against 203 mV at
+       typical), so its drive level with a real crystal read high.
+     - The ideal-saturation describing function gave way to a tanh pair whose knee comes from a
+       block run at the pin's running amplitude (doc/failures, model-limit-swing).
+     - ``model_swing`` at every corner (see model-blind below). Met.
    * - async-enable-timing
      - minor
      - EN and FIRE are not related to CLKRAW, so the flow cannot time hold or removal from them,
@@ -248,13 +248,135 @@ its layout (capacitance only) unless the row says schematic.
        hot ff (printed, no row). ``flow_setup_slow``
        and ``flow_hold_fast``: 72.763 ns and 0.194 ns. Met.
    * - fire-before-bias
+     - serious
+     - At slow the pin reached its level 3.88 us after EN and FIRE came 0.41 us later, because G
+       can rise only once PG has fallen by the tail pfet's threshold through one minimum nfet.
+       In one slow mismatch sample FIRE came first, the kick was lost and the re-enable took
+       19.08 us (CI run of revision 63e1d1d).
+     - An interlock in iw_startup: a replica follower of one M3 finger gives the level XTAL
+       settles to, a comparator flags XTAL within about 40 mV of it, and a latch (armed) starts
+       the hold. PG is pulled down by two W4 L4 units, the hold stack's W/L. A design failure on
+       the way is in doc/failures (iw_limiter-pg-pulldown-drive).
+     - ``settle_margin``, ten samples at every corner: 3.39 to 3.78 us at typical, 3.72 to 4.22 us at slow and 3.24 to 3.57 us at fast (CI run of revision bee2ce0). ``wake_mismatch`` at slow:
+       16.13 to 17.28 us over ten samples (16.29 us nominal), against 19.08 us before. Met.
+   * - interlock-retrigger
+     - serious
+     - An interlock that holds the hold in reset while XTAL is below its level is undone by FIRE,
+       which drops XTAL by about 0.28 V: FIRE would fire again every hold period and the zpin
+       and kick operating points would be lost.
+     - The interlock latches when the hold starts and clears only when run falls, on EN low or
+       a brown-out. zpin, core_zpin and kick start from the settled state by .nodeset and print
+       nothing unless the latch is set and PG is low.
+     - ``startup_once`` and its twin (one FIRE edge in every enable period and sample), zpin and
+       kick at every corner and sample with no transient operating point in the CI run of
+       revision bee2ce0; ``fire_open_slow`` (iw_crossings, schematic): FIRE 3.08 to 4.00 us after the
+       supply reaches 1.62 V on the 1 us and 20 us ramps with the resonator removed. Met.
+   * - model-blind
+     - serious
+     - The model copied START_US and HOLD_US from a transistor run and the kick left D at three
+       times the squarer's threshold, so its wake-up was the sequence plus the count and could
+       not see Re(Zpin), L or the kick. The R1 slip could not move model_agree.
+     - Rows that growth and limiting decide, model against transistors: ``model_rise`` (FIRE
+       to 90% of the settled swing) and ``model_swing``, each within 15%. The R1 slip is caught
+       by ``model_start_caplow``, the model's real-crystal start-up on the schematic core at
+       the stability row's corner.
+     - CI run of revision bee2ce0, extracted core: ``model_rise`` 6.4%, 6.8% and 1.3%, ``model_swing`` 0.03%, 0.35% and 0.72% (typical, slow, fast); ``model_start_30pf`` 4.33, 5.82 and 4.93 ms, ``model_start_5pf`` 9.67, 14.36 and 8.79 ms; ``model_start_caplow`` 4.16 ms (iw_caplow, schematic core). The fault check caught limiter_r1_width on ``model_start_caplow``. Met.
+   * - model-stop
+     - serious
+     - The model's transistor run stopped once READY passed 0.9 V but read READY at half the
+       supply, so at 1.98 V it could stop before the reading level.
+     - The model's transistor run no longer stops on READY, and reads every level at half the
+       supply. wake, ramp and duty stop at half the supply, the level measure.tcl reads.
+     - model, wake, ramp and duty at every corner in CI. Done.
+   * - unit-runner
+     - serious
+     - tests/unit/all.tcl ignored runAllTests' status, so a test file that failed to load still
+       ended "154 passed, 0 failed" with exit 0.
+     - The runner takes runAllTests' status and fails on a file error.
+     - tests/unit/runner.test runs the runner on small folders of its own: a passing file, a
+       failing test, a file that stops with an error, and one with no test. Done.
+   * - flow-rules
+     - serious
+     - The flow's max slew and capacitance violations and the slack at cold ss and hot ff were
+       printed with no row.
+     - Project rows ``flow_design_rules`` (at most 0) and ``flow_setup_slow_cold``,
+       ``flow_hold_slow_cold``, ``flow_setup_fast_hot``, ``flow_hold_fast_hot`` (at least 0).
+     - CI run of revision bee2ce0: design rules 0; setup 72.447 ns and hold 0.657 ns at cold ss, setup 74.175 ns and hold 0.208 ns at hot ff. Met.
+   * - main-command
      - minor
-     - At slow the limiter's RLS switch takes 4 to 7 us to bring G and XTAL to their DC level,
-       about as long as the start and the hold. In mismatch sample 3 at slow, XTAL crosses 0.3 V
-       6.77 us after EN while FIRE comes at 5.09 us (first enable) and 4.77 us (re-enable), so
-       the FIRE step kicks a pin that is still rising and the oscillation grows from a few
-       millivolts. That re-enable takes 19.08 us, the worst wake-up of the run.
-     - None yet. A longer hold would keep the kick but lengthen every wake-up, and a hold that
-       starts once XTAL is near its level would lengthen the slow ones. Neither was tried.
-     - ``wake_mismatch`` (CI run of revision 63e1d1d, wake bench's XTAL and FIRE read from the
-       sample's table): 19.08 us against the 25 us limit. Met, with the margin noted here.
+     - CI no longer ran ``make wake``, and on a clean clone with PDK_ROOT unset xschem exited
+       with status 10.
+     - The Makefile exports PDK_ROOT and PDK, and .ci/run runs ``make wake`` after ``make test``.
+     - .ci/run on a clean clone with PDK_ROOT, PDK and HOME unset: revision bee2ce0, exit 0, ``make wake`` took 81 s. Done.
+   * - ci-headroom
+     - serious
+     - CI took 28 min 11 s against a 30-minute aim, and the spec check 199 CPU-minutes.
+     - wake ends each enable period from READY, wake, ramp, duty and drive run on KLU with a step
+       chosen for each, and the four configurations run side by side. The benchmark note
+       gives the cost per bench.
+     - .ci/run on a clean clone of revision 5034132: 1221 s on 8 cores (``make test`` 1144 s,
+       ``make wake`` 76 s), against 22 minutes. Met. The spec check's own aim of 110
+       CPU-minutes is not met: the whole iriwake.toml run, of which the spec check is nearly
+       all, took 7596 CPU-seconds (127 minutes) in that run and 7259 (121 minutes) in the run of
+       revision bee2ce0, against 199 CPU-minutes before (doc/benchmark.md). Open.
+   * - cpu-plan
+     - serious
+     - The plan's levers for CPU time were measured on the extracted core only; KLU gains little
+       on the schematic core.
+     - Each lever was measured per bench on the extracted core that the rows simulate, and kept
+       only where the figures held (doc/benchmark.md).
+     - As ci-headroom.
+   * - supply-dip
+     - minor
+     - The datasheet did not say what a dip below the falling trip does.
+     - The datasheet states the falling trip and the brown-out sequence. ``make
+       sweep-supply-dip`` runs a 150 mV, 2 us dip at five corners.
+     - "Whole-circuit sweeps of the enable", section "Supply dip" (revision fd769ef, extracted):
+       from 1.62 V FIRE and READY fall and READY returns 12.9 to 13.9 us after the supply, with
+       CLK phases of at least 111.9 ns; from 1.8 and 1.98 V READY holds. Done.
+   * - shunt-margin
+     - serious
+     - With 40 pF at ff, 1.98 V, -40 C and resistors high the kick reads -34.6 dB, and with
+       45 pF the pin oscillates without a crystal.
+     - Not mended yet: the 40 pF kick row comes with the current cut of the core, which moves
+       the margin.
+     - Open.
+   * - startup-router
+     - serious
+     - layout/iw_startup.tcl places the start-up control with a row placer and a channel router.
+     - Not mended yet: the start-up control is redrawn by hand with the core's new floorplan.
+       This work only extended its rows for the interlock.
+     - Open.
+   * - cc-over-pair
+     - serious
+     - Cc's MIM covers the limiter pair unevenly.
+     - Not mended yet: the redraw moves Cc off the pair.
+     - Open.
+   * - vss-drop
+     - serious
+     - NB crosses the core as a voltage along a 2 um VSS rail, about 9.5 mV of drop, which the
+       capacitance-only extraction cannot see.
+     - Not mended yet: the redraw sends the bias as a current or mirrors it beside its load, and
+       a note computes every mirror's drop.
+     - Open.
+   * - core-area
+     - minor
+     - The core is 659 x 240 um against the plan's 250 x 200 um.
+     - Not mended yet: the redraw's floorplan.
+     - Open.
+   * - matching-claims
+     - serious
+     - The datasheet's matching text claims an interleaving and guard rings that are not drawn.
+     - Not mended yet: the redraw draws them, and the datasheet follows the drawing.
+     - Open.
+   * - xtal-routing
+     - minor
+     - XTAL runs 596 um on metal3 to the core's edge beside DREF.
+     - Not mended yet: the redraw puts XTAL, D and DREF at the amplifier's edge.
+     - Open.
+   * - current-budget
+     - minor
+     - The running current is 428.5 uA at typical (CI run of revision bee2ce0) against the 300 uA
+       stretch row.
+     - Not mended yet: the current cut comes with the redraw.
+     - ``run_current_low`` (stretch): unmet. Open.

@@ -32,82 +32,98 @@ findings and what covers them.
 ## Results
 
 Each figure is from `signoff run` as `make test` ran it in CI on a clean clone of revision
-63e1d1d (`make test` took 1639 s on 8 cores, and all four configurations ended SIGNOFF PASS). The
-limit is the specification's, or the project's where the row is the project's own. In the
-netlist column, "extracted" means the core's extracted layout (capacitance only) with the squarer
-and the qualifier as schematic and RTL, and "schematic" means every block from its schematic with
-estimated wire loads. Mismatch rows give the worst of ten fixed-seed samples.
+5034132 (`.ci/run` took 1221 s on 8 cores, `make wake` included, and all four configurations
+ended SIGNOFF PASS). The limit is the specification's, or the project's where the row is the
+project's own. In the netlist column, "extracted" means the core's extracted layout (capacitance
+only) with the squarer and the qualifier as schematic and RTL, "schematic" means every block
+from its schematic with estimated wire loads, and "model from extracted" is the real-number model
+with parameters from block runs of the extracted core. Mismatch rows give the worst of ten
+fixed-seed samples, or their range where the row is a window.
 
 | Row | Limit | Typical | Slow | Fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| neg_res, Re(Zpin) at 4 MHz, 30 pF | at most -300 ohm | -627 | -553 | -555 | zpin | extracted |
-| neg_res_mismatch | at most -300 ohm | -570 | -478 | -512 | zpin | extracted |
-| no_parasitic, kick residual | at most -40 dB | -139 | -139 | -139 | kick | extracted |
-| no_parasitic_mismatch | at most -40 dB | -99 | -139 | -99 | kick | extracted |
-| ref_stability, reference loop phase margin | at least 45 deg | 64.2 | 56.6 | 69.0 | refloop | extracted |
-| ref_startup, reference start-up | at most 2 us | 1.18 | 1.19 | 1.31 | refstart | extracted |
-| wake_settled, first enable and re-enable | at most 25 us | 13.97 | 14.99 | 12.98 | wake | extracted |
-| wake_mismatch | at most 25 us | 14.20 | 19.08 | 13.32 | wake | extracted |
-| wake_ramp_1us | at most 25 us | 12.96 | 13.96 | 12.76 | ramp | extracted |
-| wake_ramp_20us | at most 25 us | 12.79 | 13.54 | 12.45 | ramp | extracted |
-| ramp_difference | at most 2 us | 0.17 | 0.42 | 0.31 | ramp | extracted |
-| ramp_difference_mismatch | at most 2 us | 0.46 | 1.13 | 0.40 | ramp | extracted |
+| neg_res, Re(Zpin) at 4 MHz, 30 pF | at most -300 ohm | -622 | -555 | -558 | zpin | extracted |
+| neg_res_mismatch | at most -300 ohm | -539 | -434 | -499 | zpin | extracted |
+| no_parasitic, kick residual | at most -40 dB | -87 | -139 | -139 | kick | extracted |
+| no_parasitic_mismatch | at most -40 dB | -84 | -139 | -99 | kick | extracted |
+| ref_stability, reference loop phase margin | at least 45 deg | 63.6 | 55.9 | 68.5 | refloop | extracted |
+| ref_startup, reference start-up | at most 2 us | 1.22 | 1.26 | 1.34 | refstart | extracted |
+| wake_settled, first enable and re-enable | at most 25 us | 14.77 | 16.30 | 13.84 | wake | extracted |
+| wake_mismatch | at most 25 us | 15.16 | 17.29 | 14.20 | wake | extracted |
+| settle_margin, project row, XTAL settled to FIRE, ten samples | at least 1 us | 3.39 | 3.72 | 3.24 | wake | extracted |
+| wake_ramp_1us | at most 25 us | 12.95 | 13.94 | 12.75 | ramp | extracted |
+| wake_ramp_20us | at most 25 us | 12.80 | 13.55 | 12.60 | ramp | extracted |
+| ramp_difference | at most 2 us | 0.15 | 0.39 | 0.15 | ramp | extracted |
+| ramp_difference_mismatch | at most 2 us | 0.62 | 1.58 | 0.65 | ramp | extracted |
 | startup_once and its mismatch twin, FIRE edges per enable | exactly 1 | 1 | 1 | 1 | wake | extracted |
-| peak_current, 50 ohm, 5 and 30 pF | at most 250 uA | 134 | 92 | 171 | drive | extracted |
-| run_current | at most 500 uA, typical | 422 |  |  | wake | extracted |
+| peak_current, 50 ohm, 5 and 30 pF | at most 250 uA | 145 | 179 | 176 | drive | extracted |
+| run_current | at most 500 uA, typical | 429 |  |  | wake | extracted |
 | pd_current | at most 2 uA, fast |  |  | 0.75 | pd | extracted |
-| function, CLK frequency | 3.7 to 4.1 MHz | 3.895 | 3.880 | 3.913 | wake | extracted |
-| function_mismatch | 3.7 to 4.1 MHz | 3.890 to 3.899 | 3.873 to 3.885 | 3.909 to 3.915 | wake | extracted |
-| glitch_free, narrowest CLK phase | at least 50 ns | 121.2 | 115.6 | 125.0 | wake | extracted |
-| glitch_free_mismatch | at least 50 ns | 117.9 | 110.8 | 121.9 | wake | extracted |
-| model_agree, model against transistor wake-up, 30 pF | at most 15% | 3.2 | 5.3 | 0.9 | model | extracted |
-| logic_bench, failed checks around the model | 0 | 0 | | | logic | RTL, Icarus |
-| logic_reset, unknown outputs after reset | 0 | 0 | | | reset | RTL, Icarus |
-| flow_violations, routing, DRC and antenna | 0 | 0 | | | flow | routed |
-| flow_setup_slow and flow_hold_slow | at least 0 ns | | 72.763 and 0.646 | | flow | routed |
-| flow_setup_fast and flow_hold_fast | at least 0 ns | | | 74.136 and 0.194 | flow | routed |
-| duty (stretch), ten mismatch samples | 45 to 55% | 47.4 to 50.1 | | | duty | extracted |
-| run_current_low (stretch) | at most 300 uA | 422 (unmet) | | | wake | extracted |
-| core_neg_res, the core alone (signoff/iw_core.toml) | at most -300 ohm | -628 | -558 | -555 | core_zpin | extracted |
-| trip_window, project row, ten samples | 1.51 to 1.59 V | | 1.535 to 1.579 | 1.540 to 1.579 | trip | schematic |
-| ramp_difference_cold, project row, -40 C | at most 2 us | tt: 0.84 (1.62 V), 0.79 (1.98 V) | ss 1.98 V: 0.88 | ff: 0.74 (1.62 V), 0.96 (1.98 V) | ramp | schematic |
-| pd_after_run_slow, project row | at most 2 uA | | 0.008 | | pd | schematic |
-| kick_caplow, project row, ss -40 C, res high, cap low | at most -40 dB | | -139 | | kick | schematic |
-| neg_res_caplow, project row, same corner | at most -300 ohm | | -674 | | zpin | schematic |
+| function, CLK frequency | 3.7 to 4.1 MHz | 3.892 | 3.875 | 3.909 | wake | extracted |
+| function_mismatch | 3.7 to 4.1 MHz | 3.890 to 3.896 | 3.873 to 3.881 | 3.908 to 3.913 | wake | extracted |
+| glitch_free, narrowest CLK phase | at least 50 ns | 119.6 | 114.2 | 122.5 | wake | extracted |
+| glitch_free_mismatch | at least 50 ns | 113.5 | 102.6 | 118.3 | wake | extracted |
+| model_agree, model against transistor wake-up, 30 pF | at most 15% | 0.4 | 1.5 | 0.4 | model | extracted |
+| model_rise, project row, FIRE to 90% of the settled swing | at most 15% | 6.4 | 6.8 | 1.3 | model | extracted |
+| model_swing, project row, settled D - DREF swing | at most 15% | 0.03 | 0.35 | 0.72 | model | extracted |
+| model_start_30pf, project row, real crystal | at most 10 ms | 4.33 | 5.82 | 4.93 | model | model from extracted |
+| model_start_5pf, project row, real crystal | at most 20 ms | 9.67 | 14.36 | 8.79 | model | model from extracted |
+| logic_bench, failed checks around the model | 0 | 0 |  |  | logic | RTL, Icarus |
+| logic_reset, unknown outputs after reset | 0 | 0 |  |  | reset | RTL, Icarus |
+| flow_violations, routing, DRC and antenna | 0 | 0 |  |  | flow | routed |
+| flow_design_rules, project row, max slew and capacitance | 0 | 0 |  |  | flow | routed |
+| flow_setup_slow and flow_hold_slow (ss 100 C) | at least 0 ns |  | 72.763 and 0.646 |  | flow | routed |
+| flow_setup_fast and flow_hold_fast (ff -40 C) | at least 0 ns |  |  | 74.136 and 0.194 | flow | routed |
+| flow_setup_slow_cold and flow_hold_slow_cold, project rows (ss -40 C) | at least 0 ns |  | 72.447 and 0.657 |  | flow | routed |
+| flow_setup_fast_hot and flow_hold_fast_hot, project rows (ff 100 C) | at least 0 ns |  |  | 74.175 and 0.208 | flow | routed |
+| duty (stretch), ten mismatch samples | 45 to 55% | 45.7 to 49.2 |  |  | duty | extracted |
+| run_current_low (stretch) | at most 300 uA | 429 (unmet) |  |  | wake | extracted |
+| core_neg_res, the core alone (signoff/iw_core.toml) | at most -300 ohm | -632 | -560 | -558 | core_zpin | extracted |
+| trip_window, project row, ten samples | 1.51 to 1.59 V |  | 1.535 to 1.579 | 1.540 to 1.579 | trip | schematic |
+| ramp_difference_cold, project row, -40 C | at most 2 us | tt: 1.09 (1.62 V), 1.05 (1.98 V) | ss 1.98 V: 0.89 | ff: 0.74 (1.62 V), 0.96 (1.98 V) | ramp | schematic |
+| pd_after_run_slow, project row | at most 2 uA |  | 0.009 |  | pd | schematic |
+| fire_open_slow, project row, FIRE after 1.62 V, no resonator, both ramps | at most 10 us |  | 3.08 to 4.00 |  | fire_open | schematic |
+| kick_caplow, project row, ss -40 C, res high, cap low | at most -40 dB |  | -139 |  | kick | schematic |
+| neg_res_caplow, project row, same corner | at most -300 ohm |  | -676 |  | zpin | schematic |
+| model_start_caplow, project row, same corner, real crystal, 30 pF | at most 10 ms |  | 4.16 |  | model | model from schematic |
 
-The four planted faults (tests/faults) were each caught in that run: the limiter tail's missing
-via by the core's LVS, Cc on the twin resistor by kick_caplow, the wide R1 by neg_res_caplow and the
-short count by logic_bench. The slow flow corner is ss at 100 C and the fast ff at -40 C; the flow
-also prints the slack at cold ss and hot ff (doc/qualifier.md). signoff/pending holds no open item.
+The planted faults (tests/faults) were each caught in that run: the limiter tail's missing via by
+the core's LVS, Cc on the twin resistor by kick_caplow, the wide R1 by the model's
+model_start_caplow and by neg_res_caplow, and the short count by logic_bench. The slow flow corner
+is ss at 100 C and the fast ff at -40 C, and the cold ss and hot ff rows read the kit's other two
+libraries (doc/qualifier.md). signoff/pending holds no open item; the stretch row
+run_current_low is unmet and printed, as a stretch row is.
 
-The real-number model (model/iw_xo.sv), its agreement with the transistors and its real-crystal
-projection are described in doc/model.md, and the qualifier, its testbench and its flow in
-doc/qualifier.md. The kick residual of -139 dB is the floor that the kick deck puts on a residual
-below 1 nV, under the solver's tolerance; where it reads -99 dB the pin has a residual of some
-microvolts. CLK runs below 4 MHz because the Q 50 bench resonator is pulled much further by the
-pin's reactance than a real crystal would be. The worst wake-up, 19.08 us in a slow mismatch
-sample, comes from a FIRE step that reaches the pin before it has risen to its DC level
-(the design review's fire-before-bias row). The crossings of the specification's ranges are
-recorded in doc/crossings.md. Open items, with their reasons, go in signoff/pending, which
-`make test` prints.
+The real-number model (model/iw_xo.sv), its agreement with the transistors where growth and
+limiting decide, and its real-crystal start-up are described in doc/model.md, and the qualifier,
+its testbench and its flow in doc/qualifier.md. A kick residual of -139 dB is the floor that the
+kick deck puts on a residual below 1 nV, under the solver's tolerance; where it reads -84 to
+-99 dB the pin has a residual of some microvolts. CLK runs below 4 MHz because the Q 50 bench
+resonator is pulled much further by the pin's reactance than a real crystal would be. The hold
+starts only once XTAL has reached its level (the interlock), so FIRE always finds a settled pin,
+at least 3.2 us after it settled in every sample. The crossings of the specification's ranges are
+recorded in doc/crossings.md, the whole-circuit sweeps of the enable and of a supply dip in
+doc/sweeps.md, and the cost of the sign-off per bench in doc/benchmark.md. Open items, with
+their reasons, go in signoff/pending, which `make test` prints.
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make wake` | builds everything and runs the whole circuit from enable at the typical corner, then plots XTAL, D, CLK and READY to doc/wake_typical.png (needs gnuplot) |
-| `make test` | what CI runs: builds everything from source, runs the unit tests and the qualifier self-check, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
+| `make test` | what CI runs: builds everything from source, runs the unit tests and the qualifier self-check, then `signoff run` on each configuration in signoff/ side by side, with each run's CPU time, and prints signoff/pending |
 
 Both commands first install the Debian packages that are missing (scripts/setup.sh, as root).
 Other targets: `make layout` draws the core, `make doc/iw_core_layout.png` plots it, and
 `make crossings` runs each block's shortest bench at the crossings of the specification's ranges
 (outside CI, recorded in doc/crossings.md). `make sweep-enable-gap` and `make sweep-disable-phase`
 run the whole circuit over EN-low gaps from 50 ns to 10 us and over 16 EN-fall phases of one
-clock period (outside CI, recorded in doc/sweeps.md). `make projection` runs the model bench at
-the three corners and plots the real crystal's envelopes at 5 and 30 pF to doc/real_crystal.png
-(the plot is outside CI, the figures are printed in CI too, recorded in doc/model.md).
-`make logic-model` rewrites the logic bench's model parameters from a model-bench run at typical. `make flow` runs the qualifier through
-the kit's OpenROAD flow alone.
+clock period, and `make sweep-supply-dip` through a 150 mV supply dip at five corners (outside
+CI, recorded in doc/sweeps.md). `make projection` runs the model bench at the three corners and
+plots the real crystal's envelopes at 5 and 30 pF to doc/real_crystal.png (the plot is outside
+CI, the figures are printed in CI too, recorded in doc/model.md). `make logic-model` rewrites the
+logic bench's model parameters from a model-bench run at typical. `make flow` runs the qualifier
+through the kit's OpenROAD flow alone.
 
 The project needs `signoff`, the sign-off tool installed on this machine, besides ngspice,
 xschem, Magic, Netgen, KLayout, Verilator, Icarus Verilog, Tcl, gnuplot, and for the qualifier's

@@ -58,7 +58,7 @@ the resistor corners and the pin stays stable with 30 pF and no crystal.
 | iw_squarer | VDD VSS D DREF EN NB READY CLKRAW | nfet-input comparator, hysteresis about 40 mV until READY and 10 mV after, CLKRAW low when off | 20 uA |
 | iw_qualifier | CLKRAW EN FIRE CLK READY | SystemVerilog; counts 32 CLKRAW edges after FIRE, then opens the kit's clock-gating cell (dlclkp_1) | kit cells only |
 
-The currents are design values. The measured total is 422 uA at typical (see Performance).
+The currents are design values. The measured total is 428.5 uA at typical (see Performance).
 
 ## Enable and disable
 
@@ -68,18 +68,19 @@ qualifier closes its gate.
 
 | Step | Enable (EN rises, supply settled) | Disable (EN falls) |
 |---|---|---|
-| 1 | ENA rises at once; the bias and the reference start; PG falls at about 1.4 V/us, the limiter's RLS switch turns on and G and XTAL rise to their DC level | FIRE falls within 4 ns; the qualifier closes the gate at the next CLKRAW low and drops READY with CLK |
+| 1 | ENA rises at once; the bias and the reference start; PG falls at about 0.4 V/us, the limiter's RLS switch turns on and G and XTAL rise to their DC level | FIRE falls within 4 ns; the qualifier closes the gate at the next CLKRAW low and drops READY with CLK |
 | 2 | once VDD is above the rising trip and XTAL has reached a replica of its level, the interlock latches and the 3 us hold runs; EN low or the falling trip clears both, and FIRE's own drop of XTAL does not | the tail current ramps down over about 1 us |
 | 3 | FIRE steers I2 into the pair; G falls by RLS I2 + A and kicks the crystal | ENA falls; G and XTAL are pulled to VSS by long devices, then every branch is off |
 | 4 | the envelope grows and the squarer starts toggling | |
 | 5 | the qualifier counts 35 CLKRAW edges (2 to release its reset, then 32) and releases CLK with READY | |
 
-At the typical corner FIRE rises 4.78 us after EN and READY 13.97 us after EN (wake bench and
-enable-gap sweep on the circuits of commit 10a8477, extracted core). The figures that follow come
-from the enable-gap and disable-phase sweeps at the typical and slow corners, on the extracted
-core with the circuits of revision 3647d9b, except those of the 50 ns EN low, which come from
-commit 10a8477 and include the fast corner. All are recorded in "Whole-circuit sweeps of the
-enable".
+At the typical corner FIRE rises 5.59 us after EN and READY 14.77 us after EN (`make wake` in
+the CI run of revision 5034132, extracted core). The figures that follow come from the
+enable-gap and disable-phase sweeps at the typical and slow corners, on the extracted core with
+the circuits of revision 3647d9b, except those of the 50 ns EN low, which come from commit
+10a8477 and include the fast corner. All are recorded in "Whole-circuit sweeps of the enable".
+Those sweeps were not run again after the interlock was added, which moved FIRE about 0.8 us
+later at typical, so their times after an enable are that much shorter than today's.
 
 Because the gate closes only while CLKRAW is low, READY falls 1.1 to 120 ns after EN (0 to 0.47
 of a clock period, depending on the clock phase), and the last CLK pulse keeps its width to
@@ -90,21 +91,37 @@ more clears the hold. After 50 ns FIRE returns 3.79 us after the re-enable at ty
 at slow, 3.61 us at fast), a full hold, and READY follows 12.7 us after it (13.1 us at slow,
 12.5 us at fast).
 
+### Supply dips
+
+The start-up control reads the supply as good above its rising trip and as low again below its
+falling trip. In the model bench's trip runs of the CI run of revision 5034132 (extracted core)
+the rising trip is 1.571, 1.566 and 1.571 V and the falling trip 1.466, 1.462 and 1.465 V (typical, slow, fast). A dip
+below the falling trip is a brown-out: the control clears the hold, the interlock's latch and
+FIRE, the qualifier drops READY at the next CLKRAW low, and once the supply is back above the
+rising trip the enable sequence runs again with a full hold and a full count. CLK keeps every
+phase whole through it.
+
+A 150 mV dip for 2 us from 1.62 V does this. At slow, at ss 85 C and at ff 85 C READY falls
+and returns 12.9 to 13.9 us after the supply is back, with no CLK phase under 111.9 ns. From
+1.8 V and 1.98 V the same dip stays above the falling trip and READY holds. These figures are
+from `make sweep-supply-dip` on revision fd769ef (extracted core, nominal devices), recorded in
+"Whole-circuit sweeps of the enable".
+
 ![XTAL, D, CLK and READY from enable at the typical corner](wake_typical.png)
 
 The plot is made by `make wake` (wake bench, typical corner, nominal devices, extracted core, run
-on revision c9a8fc6) with doc/plot_wake.tcl. EN rises at 1 us. XTAL rises to about 0.94 V some
-2 us later, FIRE at 5.78 us kicks it down to its running level of 0.63 V, and READY rises at
-14.97 us. The bench ends each enable period from READY, so EN falls 4.93 us after it, at 19.90 us
-and 52 ns into a CLK high phase, and rises again at 24.90 us. After the disable XTAL drifts up as
-the tail ramps down, and it is pulled to VSS at about 25.5 us before the new start. The re-enable
-gives READY 13.41 us after EN, and the run ends 1 us later.
+in CI on revision 5034132) with doc/plot_wake.tcl. EN rises at 1 us. XTAL rises to about 0.94 V
+some 1.6 us later, FIRE at 6.59 us kicks it down to its running level of 0.63 V, and READY rises
+at 15.77 us. The bench ends each enable period from READY, so EN falls 4.93 us after it, at
+20.70 us and 50 ns into a CLK high phase, and rises again at 25.70 us. After the disable XTAL
+drifts up as the tail ramps down and is then pulled to VSS. The re-enable gives FIRE at 31.29 us
+and READY at 40.47 us, 14.77 us after EN, and the run ends 1 us later.
 
 ## Performance
 
 Every figure in this table comes from `signoff run`, as `make test` ran it in CI on a clean clone
-of revision 63e1d1d (1639 s on 8 cores), on all four configurations in signoff/, which all ended
-SIGNOFF PASS. The limits are the specification's, and the last five rows are the project's own.
+of revision 5034132 (8 cores), on all four configurations in signoff/, which all ended SIGNOFF
+PASS. The limits are the specification's, and the rows marked (project) are the project's own.
 Min and Max are the extremes of that run's figures over the three corners (typical: tt, 1.8 V,
 27 C; slow: ss, 1.62 V, -40 C, resistors and capacitors high; fast: ff, 1.98 V, 85 C, low). A
 mismatch row runs ten fixed-seed samples at each corner, and its figures are the worst sample at
@@ -112,58 +129,67 @@ each corner. Typ is the typical corner.
 
 | Row | Condition | Limit | Min | Typ | Max | Netlist |
 |---|---|---|---|---|---|---|
-| neg_res | Re(Zpin) at 4 MHz, 30 pF, small-signal | at most -300 ohm | -627 | -627 | -553 | extracted |
-| neg_res_mismatch | the same, ten samples | at most -300 ohm | -570 | -570 | -478 | extracted |
-| no_parasitic | kick residual 1 to 2 us after a 10 mV step, no resonator, 30 pF | at most -40 dB | -139 | -139 | -139 | extracted |
-| no_parasitic_mismatch | the same, ten samples | at most -40 dB | -139 | -99 | -99 | extracted |
-| ref_stability | phase margin of the reference loop | at least 45 deg | 56.6 | 64.2 | 69.0 | extracted |
-| ref_startup | reference start-up, worst of 1 us and 100 us ramps and an enable | at most 2 us | 1.18 | 1.18 | 1.31 | extracted |
-| wake_settled | EN to READY, first enable and re-enable, 100 ohm, 30 pF | at most 25 us | 12.98 | 13.97 | 14.99 | extracted |
-| wake_mismatch | the same, ten samples | at most 25 us | 13.32 | 14.20 | 19.08 | extracted |
-| wake_ramp_1us | supply at 1.62 V to READY, 1 us ramp | at most 25 us | 12.76 | 12.96 | 13.96 | extracted |
-| wake_ramp_20us | supply at 1.62 V to READY, 20 us ramp | at most 25 us | 12.45 | 12.79 | 13.54 | extracted |
-| ramp_difference | between the two ramps | at most 2 us | 0.17 | 0.17 | 0.42 | extracted |
-| ramp_difference_mismatch | the same, ten samples | at most 2 us | 0.40 | 0.46 | 1.13 | extracted |
+| neg_res | Re(Zpin) at 4 MHz, 30 pF, small-signal | at most -300 ohm | -622 | -622 | -555 | extracted |
+| neg_res_mismatch | the same, ten samples | at most -300 ohm | -539 | -539 | -434 | extracted |
+| no_parasitic | kick residual 1 to 2 us after a 10 mV step, no resonator, 30 pF | at most -40 dB | -139 | -87 | -87 | extracted |
+| no_parasitic_mismatch | the same, ten samples | at most -40 dB | -139 | -84 | -84 | extracted |
+| ref_stability | phase margin of the reference loop | at least 45 deg | 55.9 | 63.6 | 68.5 | extracted |
+| ref_startup | reference start-up, worst of 1 us and 100 us ramps and an enable | at most 2 us | 1.22 | 1.22 | 1.34 | extracted |
+| wake_settled | EN to READY, first enable and re-enable, 100 ohm, 30 pF | at most 25 us | 13.84 | 14.77 | 16.30 | extracted |
+| wake_mismatch | the same, ten samples | at most 25 us | 14.20 | 15.16 | 17.29 | extracted |
+| wake_ramp_1us | supply at 1.62 V to READY, 1 us ramp | at most 25 us | 12.75 | 12.95 | 13.94 | extracted |
+| wake_ramp_20us | supply at 1.62 V to READY, 20 us ramp | at most 25 us | 12.60 | 12.80 | 13.55 | extracted |
+| ramp_difference | between the two ramps | at most 2 us | 0.15 | 0.15 | 0.39 | extracted |
+| ramp_difference_mismatch | the same, ten samples | at most 2 us | 0.62 | 0.62 | 1.58 | extracted |
 | startup_once | FIRE edges in each enable period | exactly 1 | 1 | 1 | 1 | extracted |
 | startup_once_mismatch | the same, ten samples | exactly 1 | 1 | 1 | 1 | extracted |
-| peak_current | resonator current, 50 ohm, 5 and 30 pF, enable to 5 us after disable | at most 250 uA | 92 | 134 | 171 | extracted |
-| run_current | supply current with CLK running and loaded, typical only | at most 500 uA | | 422 | | extracted |
-| pd_current | supply current with EN low, fast corner only | at most 2 uA | | | 0.75 | extracted |
-| function_typical | CLK frequency over 16 periods, typical only | 3.7 to 4.1 MHz | | 3.895 | | extracted |
-| function | the same at every corner | 3.7 to 4.1 MHz | 3.880 | 3.895 | 3.913 | extracted |
-| function_mismatch | the same, ten samples (both ends) | 3.7 to 4.1 MHz | 3.873 | 3.890 to 3.899 | 3.915 | extracted |
-| glitch_free | narrowest CLK phase from enable to the end of the run | at least 50 ns | 115.6 | 121.2 | 125.0 | extracted |
-| glitch_free_mismatch | the same, ten samples | at least 50 ns | 110.8 | 117.9 | 121.9 | extracted |
-| model_agree | the model's wake-up error against the transistors, 30 pF | at most 15% | 0.9 (fast) | 3.2 | 5.3 (slow) | model against extracted core |
-| logic_bench | failed checks of the qualifier's testbench around the model | 0 | | 0 | | RTL, Icarus |
-| logic_reset | unknown outputs after reset, Icarus | 0 | | 0 | | RTL, Icarus |
-| flow_violations | routing, DRC and antenna violations of the qualifier | 0 | | 0 | | routed |
-| flow_setup_slow | worst setup slack, ss 100 C 1.60 V, 5% derate | at least 0 ns | | | 72.763 | routed |
-| flow_hold_slow | worst hold slack, ss 100 C 1.60 V, 5% derate | at least 0 ns | | | 0.646 | routed |
-| flow_setup_fast | worst setup slack, ff -40 C 1.95 V, 5% derate | at least 0 ns | | | 74.136 | routed |
-| flow_hold_fast | worst hold slack, ff -40 C 1.95 V, 5% derate | at least 0 ns | | | 0.194 | routed |
-| duty (stretch) | CLK duty cycle, ten samples at typical (both ends) | 45 to 55% | 47.4 | | 50.1 | extracted |
-| run_current_low (stretch) | supply current, typical only | at most 300 uA | | 422 (unmet) | | extracted |
-| core_neg_res (project) | Re(Zpin) of the core alone, on the core configuration's own extraction | at most -300 ohm | -628 | -628 | -555 | extracted |
-| trip_window (project) | rising supply trip, ten samples at slow and fast (both ends) | 1.51 to 1.59 V | 1.535 | | 1.579 | schematic |
-| ramp_difference_cold (project) | ramp difference at -40 C: tt 1.62 and 1.98 V, ss 1.98 V, ff 1.62 and 1.98 V | at most 2 us | 0.74 | | 0.96 | schematic |
-| pd_after_run_slow (project) | power-down current after a run to READY, slow only | at most 2 uA | | | 0.008 | schematic |
-| kick_caplow (project) | kick residual at ss, -40 C, resistors high, MIM low | at most -40 dB | | | -139 | schematic |
+| peak_current | resonator current, 50 ohm, 5 and 30 pF, enable to 5 us after disable | at most 250 uA | 145 | 145 | 179 | extracted |
+| run_current | supply current with CLK running and loaded, typical only | at most 500 uA |  | 429 |  | extracted |
+| pd_current | supply current with EN low, fast corner only | at most 2 uA |  |  | 0.75 | extracted |
+| function_typical | CLK frequency over 16 periods, typical only | 3.7 to 4.1 MHz |  | 3.892 |  | extracted |
+| function | the same at every corner | 3.7 to 4.1 MHz | 3.875 | 3.892 | 3.909 | extracted |
+| function_mismatch | the same, ten samples (both ends) | 3.7 to 4.1 MHz | 3.873 | 3.890 to 3.896 | 3.913 | extracted |
+| glitch_free | narrowest CLK phase from enable to the end of the run | at least 50 ns | 114.2 | 119.6 | 122.5 | extracted |
+| glitch_free_mismatch | the same, ten samples | at least 50 ns | 102.6 | 113.5 | 118.3 | extracted |
+| model_agree | the model's wake-up error against the transistors, 30 pF | at most 15% | 0.4 | 0.4 | 1.5 | model against extracted core |
+| logic_bench | failed checks of the qualifier's testbench around the model | 0 |  | 0 |  | RTL, Icarus |
+| logic_reset | unknown outputs after reset, Icarus | 0 |  | 0 |  | RTL, Icarus |
+| flow_violations | routing, DRC and antenna violations of the qualifier | 0 |  | 0 |  | routed |
+| flow_setup_slow | worst setup slack, ss 100 C 1.60 V, 5% derate | at least 0 ns |  |  | 72.763 | routed |
+| flow_hold_slow | worst hold slack, ss 100 C 1.60 V, 5% derate | at least 0 ns |  |  | 0.646 | routed |
+| flow_setup_fast | worst setup slack, ff -40 C 1.95 V, 5% derate | at least 0 ns |  |  | 74.136 | routed |
+| flow_hold_fast | worst hold slack, ff -40 C 1.95 V, 5% derate | at least 0 ns |  |  | 0.194 | routed |
+| duty (stretch) | CLK duty cycle, ten samples at typical (both ends) | 45 to 55% | 45.7 |  | 49.2 | extracted |
+| run_current_low (stretch) | supply current, typical only | at most 300 uA |  | 429 (unmet) |  | extracted |
+| settle_margin (project) | XTAL settled to FIRE, first enable, ten samples | at least 1 us | 3.24 | 3.39 | 3.72 | extracted |
+| model_rise (project) | the model's error on FIRE to 90% of the settled D - DREF swing | at most 15% | 1.3 | 6.4 | 6.8 | model against extracted core |
+| model_swing (project) | the model's error on the settled D - DREF swing | at most 15% | 0.03 | 0.03 | 0.72 | model against extracted core |
+| model_start_30pf (project) | real crystal, EN to READY, 30 pF, in ms | at most 10 ms | 4.33 | 4.33 | 5.82 | model from extracted core |
+| model_start_5pf (project) | real crystal, EN to READY, 5 pF, in ms | at most 20 ms | 8.79 | 9.67 | 14.36 | model from extracted core |
+| flow_design_rules (project) | max slew and capacitance violations over four libraries | 0 |  | 0 |  | routed |
+| flow_setup_slow_cold (project) | worst setup slack, ss -40 C 1.60 V | at least 0 ns |  |  | 72.447 | routed |
+| flow_hold_slow_cold (project) | worst hold slack, ss -40 C 1.60 V | at least 0 ns |  |  | 0.657 | routed |
+| flow_setup_fast_hot (project) | worst setup slack, ff 100 C 1.95 V | at least 0 ns |  |  | 74.175 | routed |
+| flow_hold_fast_hot (project) | worst hold slack, ff 100 C 1.95 V | at least 0 ns |  |  | 0.208 | routed |
+| core_neg_res (project) | Re(Zpin) of the core alone, on the core configuration's own extraction | at most -300 ohm | -632 | -632 | -558 | extracted |
+| trip_window (project) | rising supply trip, ten samples at slow and fast (both ends) | 1.51 to 1.59 V | 1.535 |  | 1.579 | schematic |
+| ramp_difference_cold (project) | ramp difference at -40 C: tt 1.62 and 1.98 V, ss 1.98 V, ff 1.62 and 1.98 V | at most 2 us | 0.74 |  | 1.09 | schematic |
+| pd_after_run_slow (project) | power-down current after a run to READY, slow only | at most 2 uA |  |  | 0.009 | schematic |
+| fire_open_slow (project) | supply at 1.62 V to FIRE, no resonator, 1 us and 20 us ramps, slow | at most 10 us | 3.08 |  | 4.00 | schematic |
+| kick_caplow (project) | kick residual at ss, -40 C, resistors high, MIM low | at most -40 dB |  |  | -139 | schematic |
+| neg_res_caplow (project) | Re(Zpin) at the same corner | at most -300 ohm |  |  | -676 | schematic |
+| model_start_caplow (project) | real crystal, 30 pF, at the same corner, in ms | at most 10 ms |  |  | 4.16 | model from schematic core |
 
 A kick residual of -139 dB is the floor that the kick deck puts under a residual below 1 nV. CLK
 runs below 4 MHz because the Q 50 bench resonator is pulled much further by the pin's reactance
 than a real crystal would be. In CI the core configuration (signoff/iw_core.toml) also found no
-DRC error and an LVS match on the drawn core, and the four planted faults were each caught.
+DRC error and an LVS match on the drawn core, and the planted faults were each caught.
 
-The worst wake-up, 19.08 us, is the re-enable of one mismatch sample at slow. There XTAL rises
-through 0.3 V, on its way to its DC level, only 6.8 us after EN, and FIRE comes 2 us earlier, so
-the kick is mostly lost and the oscillation starts from a few millivolts. At the slow corner without mismatch
-XTAL reaches 0.3 V 4.1 us after EN and FIRE comes at 5.2 us. A host that enables the macro cold
-at the low supply should allow for the full 25 us.
-
-The qualifier's slack at the kit's cold ss (-40 C, 1.60 V) and hot ff (100 C, 1.95 V) files, which
-the flow prints without a row, was 72.447 and 74.175 ns for setup and 0.657 and 0.208 ns for hold
-in the same run.
+The slowest wake-up is at the slow corner, where the tail switch takes longest to turn on and the
+interlock waits for it. The interlock starts the hold only once XTAL has reached its level, so
+FIRE always kicks a settled pin, and the margin between the two stays above 3.2 us in every
+sample. A host that enables the macro cold at the low supply should still allow for the full
+25 us.
 
 ## Pin impedance against frequency
 
@@ -221,15 +247,16 @@ because of the model's high limited swing.
 
 The core is drawn by one Magic script a cell (layout/), and layout/iw_core.tcl places the four
 cells in a row and wires them over a channel of metal3 tracks above them, with the core's ports
-on those tracks at its left edge. The core measures about 659 x 240 um, and the start-up control
-(221 x 197 um) sets its height.
+on those tracks at its left edge. The core measures about 663 x 253 um, and the start-up control
+(225 x 212 um) sets its height. A redraw to a compact floorplan is still to come (design review,
+core-area and startup-router).
 
 ![The drawn core: bias, start-up control, limiter and amplifier, left to right](iw_core_layout.png)
 
-The plot is made by `make doc/iw_core_layout.png` with doc/plot_layout.py (KLayout).
+The plot is made by `make doc/iw_core_layout.png` with doc/plot_layout.py (KLayout), from the layout of revision 5034132.
 
 Matching: the limiter pair is a common centroid of two halves each with dummies, R1 and its twin
-are interleaved in one array, the tail units sit in one row around the IPTAT diode, the I3 sink
+sit side by side in one array (not interleaved), the tail units sit in one row around the IPTAT diode, the I3 sink
 units and the replica's sink share one row with the replica at its centroid, R2 and the replica
 resistor are interleaved units of one res_high_po array, the 1:8 pnp pair is a 3 x 3 centroid and
 the reference's mirror units are interdigitated in one row.
@@ -241,4 +268,8 @@ makes the extracted Re(Zpin) slightly pessimistic and the extracted kick slightl
 ## Open items
 
 signoff/pending lists every open item with its reason, and it holds none. The 300 uA
-running-current stretch row is not met (422 uA), and the stretch rows gate nothing.
+running-current stretch row is not met (428.5 uA in the CI run of revision 5034132), and the
+stretch rows gate nothing. The design review's layout findings (startup-router, cc-over-pair,
+vss-drop, core-area, matching-claims, xtal-routing), the current budget and the 40 pF shunt
+margin are open there, and the sign-off's spec check costs more CPU time than it aims at
+(doc/benchmark.md).
