@@ -317,8 +317,9 @@ its layout (capacitance only) unless the row says schematic.
      - .ci/run on a clean clone of revision 5034132: 1221 s on 8 cores (``make test`` 1144 s,
        ``make wake`` 76 s), against 22 minutes. Met. The spec check's own aim of 110
        CPU-minutes is not met: the whole iriwake.toml run, of which the spec check is nearly
-       all, took 7596 CPU-seconds (127 minutes) in that run and 7259 (121 minutes) in the run of
-       revision bee2ce0, against 199 CPU-minutes before (doc/benchmark.md). Open.
+       all, took 7596 CPU-seconds (127 minutes) in that run, 7259 (121 minutes) in the run of
+       revision bee2ce0 and 6820 (114 minutes) in that of 9b19d74, against 199 CPU-minutes
+       before (doc/benchmark.md). Open.
    * - cpu-plan
      - serious
      - The plan's levers for CPU time were measured on the extracted core only; KLU gains little

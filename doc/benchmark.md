@@ -169,23 +169,24 @@ The Makefile runs the four configurations side by side and prints the CPU time o
 every simulation and tool below it included. In `.ci/run` on clean clones (8 cores, nothing else
 running on the machine) they read:
 
-| Configuration | Revision bee2ce0 | Revision 5034132 |
-|---|---|---|
-| iriwake.toml, wall | 1068 s | 1121 s |
-| iriwake.toml, user and system CPU | 7259 s | 7596 s |
-| iw_caplow.toml, user and system CPU | 164 s | 163 s |
-| iw_core.toml, user and system CPU | 61 s | 54 s |
-| iw_crossings.toml, user and system CPU | 518 s | 519 s |
-| `make test`, wall | 1091 s | 1144 s |
-| `.ci/run`, wall, `make wake` included | 1172 s | 1221 s |
+| Configuration | Revision bee2ce0 | Revision 5034132 | Revision 9b19d74 |
+|---|---|---|---|
+| iriwake.toml, wall | 1068 s | 1121 s | 1004 s |
+| iriwake.toml, user and system CPU | 7259 s | 7596 s | 6820 s |
+| iw_caplow.toml, user and system CPU | 164 s | 163 s | 147 s |
+| iw_core.toml, user and system CPU | 61 s | 54 s | 60 s |
+| iw_crossings.toml, user and system CPU | 518 s | 519 s | 474 s |
+| `make test`, wall | 1091 s | 1144 s | 1029 s |
+| `.ci/run`, wall, `make wake` included | 1172 s | 1221 s | 1107 s |
 
 Revision 5034132 moved wake from a 4 ns to a 5 ns step and kick from 0.5 to 1 ns, each of which
 keeps its figures (wake's frequency within 0.07%, kick's residual unchanged at typical), and yet
-its run read 5% more CPU time than the one before. Whole runs on this machine differ by that much
-with nothing changed, so the two columns bound the cost rather than rank the revisions.
+its run read 5% more CPU time than the one before. Revision 9b19d74 changed only documents and
+the pending list, and its run read 10% less than 5034132. Whole runs on this machine differ by
+that much with nothing changed, so the columns bound the cost rather than rank the revisions.
 
 The spec check is nearly all of the iriwake.toml run (its faults take 14 s of wall time and the
-netlists some seconds), so it cost 121 to 127 CPU-minutes in CI. That is under two thirds of the
+netlists some seconds), so it cost 114 to 127 CPU-minutes in CI. That is under two thirds of the
 199 CPU-minutes before, but above the 110 aimed at. The projection above came to 108 because it
 counted the other benches at their old cost: since then the model bench grew from about 1.5 to
 3.5 CPU-minutes a corner (the 5 pF runs, the swing and ring runs and a longer transistor run),
