@@ -10,8 +10,8 @@ REN vio en 1k
 
 * the core, copies of the squarer's input pair on D and DREF, and the shunt alone on the pin
 Xcore vdd 0 xtal iref en d dref nb ena fire iw_core
-XLOADD 0 d 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
-XLOADDREF 0 dref 0 0 sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=4 ad=0.58 as=0.87 pd=5.16 ps=7.74
+XLOADD 0 d 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
+XLOADDREF 0 dref 0 0 sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 CSH xtal 0 30p
 
 .control
