@@ -15,4 +15,4 @@ Xsquarer vdd 0 d dref ena nb 0 clkraw iw_squarer
 CCLKRAW clkraw 0 20f
 
 * the squarer's latch on one side: D and DREF sit within its hysteresis at the operating point
-.nodeset v(clkraw)={vdd} v(xsquarer.qb)=0 v(xsquarer.q)={vdd} v(xsquarer.stage)={vdd} v(xsquarer.stage_b)=0
+.nodeset v(clkraw)={vdd} v(xsquarer.gate_out)=0 v(xsquarer.stage)={vdd}

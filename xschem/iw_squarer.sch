@@ -73,7 +73,7 @@ C {lab_pin.sym} 120 300 0 1 {name=l19 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 1 {name=M8 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
 T {minimum, as M7} 430 310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 380 270 0 0 {name=l20 sig_type=std_logic lab=RIGHT}
-C {lab_pin.sym} 420 300 0 1 {name=l21 sig_type=std_logic lab=QB}
+C {lab_pin.sym} 420 300 0 1 {name=l21 sig_type=std_logic lab=GATE_OUT}
 C {lab_pin.sym} 380 300 0 0 {name=l22 sig_type=std_logic lab=VSS}
 N 120 330 120 360 {}
 N 120 360 250 360 {}
@@ -121,7 +121,7 @@ N 560 300 560 420 {}
 N 560 420 580 420 {}
 C {lab_pin.sym} 560 360 0 0 {name=l41 sig_type=std_logic lab=READY}
 
-T {gain stage A: OUT falls as D rises} 820 -420 0 0 0.4 0.4 {}
+T {gain stage: mirror to OUT} 820 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -280 0 0 {name=M15 model=pfet_01v8 spiceprefix=X W=48 L=0.3 nf=12 mult=1}
 T {as M5: a 1:1 copy of LEFT} 970 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 920 -310 0 1 {name=l42 sig_type=std_logic lab=VDD}
@@ -129,11 +129,12 @@ C {lab_pin.sym} 880 -280 0 0 {name=l43 sig_type=std_logic lab=LEFT}
 C {lab_pin.sym} 920 -280 0 1 {name=l44 sig_type=std_logic lab=VDD}
 N 920 -250 920 -190 {}
 C {lab_pin.sym} 920 -220 0 1 {name=l45 sig_type=std_logic lab=MIRROR_TOP}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -160 0 0 {name=M17 model=pfet_01v8 spiceprefix=X W=24 L=0.15 nf=12 mult=1}
-T {cascode at minimum L: its low Vsg leaves M15 0.3 V at slow} 970 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 -160 0 0 {name=M17 model=pfet_01v8 spiceprefix=X W=4 L=0.15 nf=2 mult=1}
+T {cascode: small, so little capacitance at OUT} 970 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 880 -160 0 0 {name=l46 sig_type=std_logic lab=COMMON}
 C {lab_pin.sym} 920 -160 0 1 {name=l47 sig_type=std_logic lab=VDD}
-T {cascodes on COMMON hold each copy's Vsd while OUT swings} 620 -120 0 0 0.25 0.25 {}
+T {cascodes on COMMON hold each
+copy's Vsd while OUT swings} 640 -130 0 0 0.25 0.25 {}
 N 920 -130 920 -90 {}
 N 920 -90 920 -50 {}
 N 920 -90 1000 -90 {}
@@ -154,27 +155,33 @@ C {lab_pin.sym} 1080 -280 0 0 {name=l52 sig_type=std_logic lab=RIGHT}
 C {lab_pin.sym} 1120 -280 0 1 {name=l53 sig_type=std_logic lab=VDD}
 N 1120 -250 1120 -190 {}
 C {lab_pin.sym} 1120 -220 0 1 {name=l54 sig_type=std_logic lab=OUT_TOP}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 -160 0 0 {name=M18 model=pfet_01v8 spiceprefix=X W=24 L=0.15 nf=12 mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -160 0 0 {name=M18 model=pfet_01v8 spiceprefix=X W=4 L=0.15 nf=2 mult=1}
 T {cascode, as M17} 1170 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1080 -160 0 0 {name=l55 sig_type=std_logic lab=COMMON}
 C {lab_pin.sym} 1120 -160 0 1 {name=l56 sig_type=std_logic lab=VDD}
 N 1120 -130 1120 -90 {}
 N 1120 -90 1120 -50 {}
-N 1120 -90 1260 -90 {}
-N 1260 -90 1260 -130 {}
+N 1120 -90 1190 -90 {}
 C {lab_pin.sym} 1190 -90 0 1 {name=l57 sig_type=std_logic lab=OUT}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 -20 0 0 {name=M20 model=nfet_01v8 spiceprefix=X W=1 L=1 nf=1 mult=1}
 T {as M19, so OUT is balanced at zero input} 1170 -10 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1120 -20 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 10 0 1 {name=l59 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1240 -160 0 0 {name=M21 model=pfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1}
-T {minimum: holds a node} 1310 -150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1260 -190 0 1 {name=l60 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1220 -160 0 0 {name=l61 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1260 -160 0 1 {name=l62 sig_type=std_logic lab=VDD}
-T {holds OUT high while off} 1290 -130 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 1040 60 0 0 {name=ROUT model=res_high_po spiceprefix=X W=0.35 L=84 mult=1}
+C {lab_pin.sym} 1040 30 0 1 {name=l60 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 1040 90 0 1 {name=l61 sig_type=std_logic lab=MIRROR}
+C {lab_pin.sym} 1020 60 0 0 {name=l62 sig_type=std_logic lab=VSS}
+T {80 kohm: OUT swings at most about 0.4 V each side of MIRROR, clear of the rails,
+so it falls as fast as it rises} 1070 50 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -60 0 0 {name=M21 model=pfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1}
+T {minimum: holds STAGE
+high while off} 1640 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -90 0 1 {name=l94 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1580 -60 0 0 {name=l95 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1620 -60 0 1 {name=l96 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1620 -30 0 1 {name=l97 sig_type=std_logic lab=STAGE}
 
-T {threshold stage A} 1380 -420 0 0 0.4 0.4 {}
+T {threshold stage} 1380 -420 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1400 -280 0 0 {name=M22 model=pfet_01v8 spiceprefix=X W=24 L=0.3 nf=6 mult=1}
 T {half of M5: with M23 the mean of both sides} 1470 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1420 -310 0 1 {name=l63 sig_type=std_logic lab=VDD}
@@ -191,8 +198,8 @@ N 1500 -230 1580 -230 {}
 N 1580 -230 1580 -250 {}
 N 1500 -230 1500 -190 {}
 C {lab_pin.sym} 1500 -230 0 1 {name=l69 sig_type=std_logic lab=STAGE_TOP}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 -160 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=24 L=0.15 nf=12 mult=1}
-T {cascode, as M18} 1550 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1480 -160 0 0 {name=M24 model=pfet_01v8 spiceprefix=X W=4 L=0.15 nf=2 mult=1}
+T {cascode, as M17, so every copy sits at one Vsd} 1550 -150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1460 -160 0 0 {name=l70 sig_type=std_logic lab=COMMON}
 C {lab_pin.sym} 1500 -160 0 1 {name=l71 sig_type=std_logic lab=VDD}
 N 1500 -130 1500 -50 {}
@@ -203,124 +210,35 @@ C {lab_pin.sym} 1500 -20 0 1 {name=l74 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1500 10 0 1 {name=l75 sig_type=std_logic lab=VSS}
 T {twin of M19, trips at its Vgs} 1540 20 0 0 0.25 0.25 {}
 
-T {gain stage B: OUT_B falls as D falls} 820 580 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 720 0 0 {name=M32 model=pfet_01v8 spiceprefix=X W=48 L=0.3 nf=12 mult=1}
-T {as M6: a 1:1 copy of RIGHT} 970 730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 690 0 1 {name=l42b sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 880 720 0 0 {name=l43b sig_type=std_logic lab=RIGHT}
-C {lab_pin.sym} 920 720 0 1 {name=l44b sig_type=std_logic lab=VDD}
-N 920 750 920 810 {}
-C {lab_pin.sym} 920 780 0 1 {name=l45b sig_type=std_logic lab=MIRROR_TOP_B}
-C {sky130_fd_pr/pfet_01v8.sym} 900 840 0 0 {name=M33 model=pfet_01v8 spiceprefix=X W=24 L=0.15 nf=12 mult=1}
-T {cascode, as M17} 970 850 0 0 0.2 0.2 {}
-C {lab_pin.sym} 880 840 0 0 {name=l46b sig_type=std_logic lab=COMMON}
-C {lab_pin.sym} 920 840 0 1 {name=l47b sig_type=std_logic lab=VDD}
-N 920 870 920 910 {}
-N 920 910 920 950 {}
-N 920 910 1000 910 {}
-N 1000 910 1000 980 {}
-N 1000 980 1080 980 {}
-N 880 980 860 980 {}
-N 860 980 860 910 {}
-N 860 910 920 910 {}
-C {lab_pin.sym} 1000 910 0 1 {name=l48b sig_type=std_logic lab=MIRROR_B}
-C {sky130_fd_pr/nfet_01v8.sym} 900 980 0 0 {name=M34 model=nfet_01v8 spiceprefix=X W=1 L=1 nf=1 mult=1}
-T {as M19} 970 990 0 0 0.2 0.2 {}
-C {lab_pin.sym} 920 980 0 1 {name=l49b sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 920 1010 0 1 {name=l50b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 720 0 0 {name=M35 model=pfet_01v8 spiceprefix=X W=48 L=0.3 nf=12 mult=1}
-T {as M5: a 1:1 copy of LEFT} 1170 730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1120 690 0 1 {name=l51b sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1080 720 0 0 {name=l52b sig_type=std_logic lab=LEFT}
-C {lab_pin.sym} 1120 720 0 1 {name=l53b sig_type=std_logic lab=VDD}
-N 1120 750 1120 810 {}
-C {lab_pin.sym} 1120 780 0 1 {name=l54b sig_type=std_logic lab=OUT_TOP_B}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 840 0 0 {name=M36 model=pfet_01v8 spiceprefix=X W=24 L=0.15 nf=12 mult=1}
-T {cascode, as M18} 1170 850 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1080 840 0 0 {name=l55b sig_type=std_logic lab=COMMON}
-C {lab_pin.sym} 1120 840 0 1 {name=l56b sig_type=std_logic lab=VDD}
-N 1120 870 1120 910 {}
-N 1120 910 1120 950 {}
-N 1120 910 1320 910 {}
-C {lab_pin.sym} 1190 910 0 1 {name=l57b sig_type=std_logic lab=OUT_B}
-C {sky130_fd_pr/nfet_01v8.sym} 1100 980 0 0 {name=M37 model=nfet_01v8 spiceprefix=X W=1 L=1 nf=1 mult=1}
-T {as M20} 1170 990 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1120 980 0 1 {name=l58b sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1120 1010 0 1 {name=l59b sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 940 0 0 {name=M42 model=nfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1}
-T {minimum: holds a node} 1370 950 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1280 940 0 0 {name=l60b sig_type=std_logic lab=EN_B}
-C {lab_pin.sym} 1320 940 0 1 {name=l61b sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1320 970 0 1 {name=l62b sig_type=std_logic lab=VSS}
-T {holds OUT_B low while off} 1350 1000 0 0 0.25 0.25 {}
-
-T {threshold stage B} 1380 580 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 720 0 0 {name=M38 model=pfet_01v8 spiceprefix=X W=24 L=0.3 nf=6 mult=1}
-T {as M22} 1470 730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1420 690 0 1 {name=l63b sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1380 720 0 0 {name=l64b sig_type=std_logic lab=LEFT}
-C {lab_pin.sym} 1420 720 0 1 {name=l65b sig_type=std_logic lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 720 0 1 {name=M39 model=pfet_01v8 spiceprefix=X W=24 L=0.3 nf=6 mult=1}
-T {as M23} 1630 730 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1580 690 0 0 {name=l66b sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1620 720 0 1 {name=l67b sig_type=std_logic lab=RIGHT}
-C {lab_pin.sym} 1580 720 0 0 {name=l68b sig_type=std_logic lab=VDD}
-N 1420 750 1420 770 {}
-N 1420 770 1500 770 {}
-N 1500 770 1580 770 {}
-N 1580 770 1580 750 {}
-N 1500 770 1500 810 {}
-C {lab_pin.sym} 1500 770 0 1 {name=l69b sig_type=std_logic lab=STAGE_TOP_B}
-C {sky130_fd_pr/pfet_01v8.sym} 1480 840 0 0 {name=M40 model=pfet_01v8 spiceprefix=X W=24 L=0.15 nf=12 mult=1}
-T {cascode, as M24} 1550 850 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1460 840 0 0 {name=l70b sig_type=std_logic lab=COMMON}
-C {lab_pin.sym} 1500 840 0 1 {name=l71b sig_type=std_logic lab=VDD}
-N 1500 870 1500 950 {}
-C {lab_pin.sym} 1500 910 0 1 {name=l72b sig_type=std_logic lab=STAGE_B}
-C {sky130_fd_pr/nfet_01v8.sym} 1480 980 0 0 {name=M41 model=nfet_01v8 spiceprefix=X W=1 L=1 nf=1 mult=1}
-C {lab_pin.sym} 1460 980 0 0 {name=l73b sig_type=std_logic lab=OUT_B}
-C {lab_pin.sym} 1500 980 0 1 {name=l74b sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1500 1010 0 1 {name=l75b sig_type=std_logic lab=VSS}
-T {twin of M34} 1540 1020 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1720 880 0 0 {name=M43 model=pfet_01v8 spiceprefix=X W=0.42 L=0.15 nf=1 mult=1}
-T {minimum: holds a node} 1790 890 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1740 850 0 1 {name=l76b sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1700 880 0 0 {name=l77b sig_type=std_logic lab=EN}
-C {lab_pin.sym} 1740 880 0 1 {name=l78b sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1740 910 0 1 {name=l79b sig_type=std_logic lab=STAGE_B}
-T {holds STAGE_B high while off, so the latch rests reset} 1770 930 0 0 0.25 0.25 {}
-
-
-T {output latch: STAGE sets it, STAGE_B resets it} 1760 -420 0 0 0.4 0.4 {}
-T {mirrored paths: CLKRAW rises after OUT falls and drops after OUT_B falls, so both edges see one delay} 1760 -380 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -280 0 0 {name=M25 model=pfet_01v8 spiceprefix=X W=2 L=0.15 nf=1 mult=1}
-T {minimum NOR gates, pfets doubled} 1870 -270 0 0 0.2 0.2 {}
+T {output gate, closed while EN is low} 1760 -420 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -280 0 0 {name=M25 model=pfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
+T {minimum NAND gate with M26 to M28} 1870 -270 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -310 0 1 {name=l76 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1780 -280 0 0 {name=l77 sig_type=std_logic lab=STAGE}
 C {lab_pin.sym} 1820 -280 0 1 {name=l78 sig_type=std_logic lab=VDD}
-N 1820 -250 1820 -230 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=M26 model=pfet_01v8 spiceprefix=X W=2 L=0.15 nf=1 mult=1}
-C {lab_pin.sym} 1780 -200 0 0 {name=l79 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1820 -200 0 1 {name=l80 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 1820 -240 0 1 {name=l81 sig_type=std_logic lab=QB_MID}
-N 1820 -170 1820 -150 {}
-N 1820 -150 1820 -130 {}
-N 1820 -150 1920 -150 {}
-N 1920 -150 1920 -130 {}
-N 1920 -150 2040 -150 {}
-C {lab_pin.sym} 1980 -150 0 1 {name=l82 sig_type=std_logic lab=QB}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=M27 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
-C {lab_pin.sym} 1780 -100 0 0 {name=l83 sig_type=std_logic lab=STAGE}
-C {lab_pin.sym} 1820 -100 0 1 {name=l84 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1820 -70 0 1 {name=l85 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=M28 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
-C {lab_pin.sym} 1880 -100 0 0 {name=l86 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1920 -100 0 1 {name=l87 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1920 -70 0 1 {name=l88 sig_type=std_logic lab=VSS}
-N 2040 -200 2040 -150 {}
-N 2040 -150 2040 -80 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 -280 0 1 {name=M26 model=pfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
+C {lab_pin.sym} 1940 -310 0 0 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1980 -280 0 1 {name=l80 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1940 -280 0 0 {name=l81 sig_type=std_logic lab=VDD}
+N 1820 -250 1820 -220 {}
+N 1820 -220 1940 -220 {}
+N 1940 -220 1940 -250 {}
+N 1820 -220 1820 -150 {}
+N 1940 -220 2040 -220 {}
+N 2040 -220 2040 -200 {}
 N 2040 -200 2080 -200 {}
+N 2040 -200 2040 -80 {}
 N 2040 -80 2080 -80 {}
+C {lab_pin.sym} 2040 -140 0 0 {name=l82 sig_type=std_logic lab=GATE_OUT}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -120 0 0 {name=M27 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
+C {lab_pin.sym} 1780 -120 0 0 {name=l83 sig_type=std_logic lab=STAGE}
+C {lab_pin.sym} 1820 -120 0 1 {name=l84 sig_type=std_logic lab=VSS}
+N 1820 -90 1820 -50 {}
+C {lab_pin.sym} 1820 -70 0 1 {name=l85 sig_type=std_logic lab=GATE_MID}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -20 0 0 {name=M28 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
+C {lab_pin.sym} 1780 -20 0 0 {name=l86 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 1820 -20 0 1 {name=l87 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1820 10 0 1 {name=l88 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 -200 0 0 {name=M29 model=pfet_01v8 spiceprefix=X W=2 L=0.25 nf=1 mult=1}
 C {lab_pin.sym} 2120 -230 0 1 {name=l89 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2120 -200 0 1 {name=l90 sig_type=std_logic lab=VDD}
@@ -331,43 +249,6 @@ C {lab_pin.sym} 2120 -80 0 1 {name=l91 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 -50 0 1 {name=l92 sig_type=std_logic lab=VSS}
 N 2120 -170 2120 -110 {}
 C {lab_pin.sym} 2120 -140 0 1 {name=l93 sig_type=std_logic lab=CLKRAW}
-
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -280 0 0 {name=M46 model=pfet_01v8 spiceprefix=X W=2 L=0.15 nf=1 mult=1}
-C {lab_pin.sym} 2420 -310 0 1 {name=l94 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2380 -280 0 0 {name=l95 sig_type=std_logic lab=STAGE_B}
-C {lab_pin.sym} 2420 -280 0 1 {name=l96 sig_type=std_logic lab=VDD}
-N 2420 -250 2420 -230 {}
-C {lab_pin.sym} 2420 -240 0 1 {name=l97 sig_type=std_logic lab=Q_MID}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 -200 0 0 {name=M47 model=pfet_01v8 spiceprefix=X W=2 L=0.15 nf=1 mult=1}
-C {lab_pin.sym} 2380 -200 0 0 {name=l98 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 2420 -200 0 1 {name=l99 sig_type=std_logic lab=VDD}
-N 2420 -170 2420 -150 {}
-N 2420 -150 2420 -130 {}
-N 2420 -150 2520 -150 {}
-N 2520 -150 2520 -130 {}
-N 2520 -150 2580 -150 {}
-C {lab_pin.sym} 2580 -150 0 1 {name=l100 sig_type=std_logic lab=Q}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 -100 0 0 {name=M48 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
-C {lab_pin.sym} 2380 -100 0 0 {name=l101 sig_type=std_logic lab=STAGE_B}
-C {lab_pin.sym} 2420 -100 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 -70 0 1 {name=l103 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2500 -100 0 0 {name=M49 model=nfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
-C {lab_pin.sym} 2480 -100 0 0 {name=l104 sig_type=std_logic lab=QB}
-C {lab_pin.sym} 2520 -100 0 1 {name=l105 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2520 -70 0 1 {name=l106 sig_type=std_logic lab=VSS}
-
-T {EN_B for the off state} 2380 -20 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 40 0 0 {name=M44 model=pfet_01v8 spiceprefix=X W=1 L=0.15 nf=1 mult=1}
-T {minimum inverter} 2470 50 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2420 10 0 1 {name=l107 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2380 40 0 0 {name=l108 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 2420 40 0 1 {name=l109 sig_type=std_logic lab=VDD}
-N 2420 70 2420 110 {}
-C {lab_pin.sym} 2420 90 0 1 {name=l110 sig_type=std_logic lab=EN_B}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 140 0 0 {name=M45 model=nfet_01v8 spiceprefix=X W=0.65 L=0.15 nf=1 mult=1}
-C {lab_pin.sym} 2380 140 0 0 {name=l111 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 2420 140 0 1 {name=l112 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 170 0 1 {name=l113 sig_type=std_logic lab=VSS}
 
 T {estimated wire loads, left out of the LVS netlist} 820 200 0 0 0.4 0.4 {}
 C {capa.sym} 840 300 0 0 {name=CW_D value=3f m=1 lvs_ignore=open}
@@ -427,39 +308,12 @@ C {lab_pin.sym} 1440 490 0 0 {name=l135 sig_type=std_logic lab=VSS}
 C {capa.sym} 1540 460 0 0 {name=CW_STAGE_TOP value=2f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1540 430 0 0 {name=l136 sig_type=std_logic lab=STAGE_TOP}
 C {lab_pin.sym} 1540 490 0 0 {name=l137 sig_type=std_logic lab=VSS}
-C {capa.sym} 1640 460 0 0 {name=CW_QB value=3f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1640 430 0 0 {name=l138 sig_type=std_logic lab=QB}
+C {capa.sym} 1640 460 0 0 {name=CW_GATE_OUT value=3f m=1 lvs_ignore=open}
+C {lab_pin.sym} 1640 430 0 0 {name=l138 sig_type=std_logic lab=GATE_OUT}
 C {lab_pin.sym} 1640 490 0 0 {name=l139 sig_type=std_logic lab=VSS}
-C {capa.sym} 1740 460 0 0 {name=CW_QB_MID value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1740 430 0 0 {name=l140 sig_type=std_logic lab=QB_MID}
+C {capa.sym} 1740 460 0 0 {name=CW_GATE_MID value=2f m=1 lvs_ignore=open}
+C {lab_pin.sym} 1740 430 0 0 {name=l140 sig_type=std_logic lab=GATE_MID}
 C {lab_pin.sym} 1740 490 0 0 {name=l141 sig_type=std_logic lab=VSS}
 C {capa.sym} 1840 460 0 0 {name=CW_CLKRAW value=4f m=1 lvs_ignore=open}
 C {lab_pin.sym} 1840 430 0 0 {name=l142 sig_type=std_logic lab=CLKRAW}
 C {lab_pin.sym} 1840 490 0 0 {name=l143 sig_type=std_logic lab=VSS}
-C {capa.sym} 1940 300 0 0 {name=CW_Q value=3f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1940 270 0 0 {name=l144 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 1940 330 0 0 {name=l145 sig_type=std_logic lab=VSS}
-C {capa.sym} 2040 300 0 0 {name=CW_Q_MID value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2040 270 0 0 {name=l146 sig_type=std_logic lab=Q_MID}
-C {lab_pin.sym} 2040 330 0 0 {name=l147 sig_type=std_logic lab=VSS}
-C {capa.sym} 2140 300 0 0 {name=CW_EN_B value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2140 270 0 0 {name=l148 sig_type=std_logic lab=EN_B}
-C {lab_pin.sym} 2140 330 0 0 {name=l149 sig_type=std_logic lab=VSS}
-C {capa.sym} 2240 300 0 0 {name=CW_MIRROR_TOP_B value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2240 270 0 0 {name=l150 sig_type=std_logic lab=MIRROR_TOP_B}
-C {lab_pin.sym} 2240 330 0 0 {name=l151 sig_type=std_logic lab=VSS}
-C {capa.sym} 2340 300 0 0 {name=CW_OUT_TOP_B value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2340 270 0 0 {name=l152 sig_type=std_logic lab=OUT_TOP_B}
-C {lab_pin.sym} 2340 330 0 0 {name=l153 sig_type=std_logic lab=VSS}
-C {capa.sym} 1940 460 0 0 {name=CW_MIRROR_B value=3f m=1 lvs_ignore=open}
-C {lab_pin.sym} 1940 430 0 0 {name=l154 sig_type=std_logic lab=MIRROR_B}
-C {lab_pin.sym} 1940 490 0 0 {name=l155 sig_type=std_logic lab=VSS}
-C {capa.sym} 2040 460 0 0 {name=CW_OUT_B value=3f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2040 430 0 0 {name=l156 sig_type=std_logic lab=OUT_B}
-C {lab_pin.sym} 2040 490 0 0 {name=l157 sig_type=std_logic lab=VSS}
-C {capa.sym} 2140 460 0 0 {name=CW_STAGE_B value=3f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2140 430 0 0 {name=l158 sig_type=std_logic lab=STAGE_B}
-C {lab_pin.sym} 2140 490 0 0 {name=l159 sig_type=std_logic lab=VSS}
-C {capa.sym} 2240 460 0 0 {name=CW_STAGE_TOP_B value=2f m=1 lvs_ignore=open}
-C {lab_pin.sym} 2240 430 0 0 {name=l160 sig_type=std_logic lab=STAGE_TOP_B}
-C {lab_pin.sym} 2240 490 0 0 {name=l161 sig_type=std_logic lab=VSS}

@@ -55,7 +55,7 @@ the resistor corners and the pin stays stable with 30 pF and no crystal.
 | iw_amp | VDD VSS XTAL G D DREF NB EN | M3 as 25 units, R2 as five parallel 9 kohm units, I3 sink of 25 long units (W12 L6) fed from a local copy of NB, a one-unit replica into 25 R2 for DREF | 280 uA |
 | iw_limiter | VDD VSS D DREF G FIRE IPTAT EN NB | weak-inversion pair (W/L 600, two halves each in a common centroid), R1 near 1 kohm and its twin, RLS, Cc of 5.5 pF, tail of ten IPTAT units steered by FIRE | 100 uA at 27 C |
 | iw_startup | VDD VSS EN NB FIRE IPTAT ENA XTAL | 1:8 pnp ΔVbe reference with a static start-up path; a comparator of the divided supply against the reference's bandgap node, qualified by the reference's balance (rising trip 1.51 to 1.59 V); interlock (a replica of XTAL's level before FIRE, a comparator and a latch); 3 us hold, FIRE driver, enable delay | 20 uA plus IPTAT |
-| iw_squarer | VDD VSS D DREF EN NB READY CLKRAW | nfet-input comparator whose two mirrored gain and threshold stages set and reset a latch, so that both CLKRAW edges have the same delay; hysteresis about 40 mV until READY and 10 mV after; CLKRAW low when off | 30 uA |
+| iw_squarer | VDD VSS D DREF EN NB READY CLKRAW | nfet-input comparator; a resistor holds its single-ended second stage within about 0.4 V of the mirror's level, so that it falls as fast as it rises; hysteresis about 40 mV until READY and 10 mV after; CLKRAW low when off | 22 uA |
 | iw_qualifier | CLKRAW EN FIRE CLK READY | SystemVerilog; counts 32 CLKRAW edges after FIRE, then opens the kit's clock-gating cell (dlclkp_1) | kit cells only |
 
 The currents are design values. The measured total is 428.5 uA at typical (see Performance).
