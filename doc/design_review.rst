@@ -381,3 +381,8 @@ its layout (capacitance only) unless the row says schematic.
        stretch row.
      - Not mended yet: the current cut comes with the redraw.
      - ``run_current_low`` (stretch): unmet. Open.
+   * - duty-slow
+     - minor
+     - At slow CLKRAW rose 11.8 ns later than it fell, and duty read 41.2% in one sample.
+     - ROUT holds the squarer's OUT linear; larger loads and pair.
+     - ``duty_corners``: 48.3 to 51.6% at slow (CI, revision f31e214). Met.

@@ -32,7 +32,7 @@ findings and what covers them.
 ## Results
 
 Each figure is from `signoff run` as `make test` ran it in CI on a clean clone of revision
-5034132 (`.ci/run` took 1221 s on 8 cores, `make wake` included, and all four configurations
+f31e214 (`.ci/run` took 1420 s on 8 cores, `make wake` included, and all four configurations
 ended SIGNOFF PASS). The limit is the specification's, or the project's where the row is the
 project's own. In the netlist column, "extracted" means the core's extracted layout (capacitance
 only) with the squarer and the qualifier as schematic and RTL, "schematic" means every block
@@ -42,32 +42,32 @@ fixed-seed samples, or their range where the row is a window.
 
 | Row | Limit | Typical | Slow | Fast | Bench | Netlist |
 |---|---|---|---|---|---|---|
-| neg_res, Re(Zpin) at 4 MHz, 30 pF | at most -300 ohm | -622 | -555 | -558 | zpin | extracted |
-| neg_res_mismatch | at most -300 ohm | -539 | -434 | -499 | zpin | extracted |
-| no_parasitic, kick residual | at most -40 dB | -87 | -139 | -139 | kick | extracted |
-| no_parasitic_mismatch | at most -40 dB | -84 | -139 | -99 | kick | extracted |
+| neg_res, Re(Zpin) at 4 MHz, 30 pF | at most -300 ohm | -627 | -548 | -557 | zpin | extracted |
+| neg_res_mismatch | at most -300 ohm | -535 | -427 | -497 | zpin | extracted |
+| no_parasitic, kick residual | at most -40 dB | -85 | -139 | -139 | kick | extracted |
+| no_parasitic_mismatch | at most -40 dB | -81 | -139 | -139 | kick | extracted |
 | ref_stability, reference loop phase margin | at least 45 deg | 63.6 | 55.9 | 68.5 | refloop | extracted |
 | ref_startup, reference start-up | at most 2 us | 1.22 | 1.26 | 1.34 | refstart | extracted |
-| wake_settled, first enable and re-enable | at most 25 us | 14.77 | 16.30 | 13.84 | wake | extracted |
-| wake_mismatch | at most 25 us | 15.16 | 17.29 | 14.20 | wake | extracted |
+| wake_settled, first enable and re-enable | at most 25 us | 14.77 | 16.29 | 13.85 | wake | extracted |
+| wake_mismatch | at most 25 us | 15.16 | 17.28 | 14.20 | wake | extracted |
 | settle_margin, project row, XTAL settled to FIRE, ten samples | at least 1 us | 3.39 | 3.72 | 3.24 | wake | extracted |
-| wake_ramp_1us | at most 25 us | 12.95 | 13.94 | 12.75 | ramp | extracted |
-| wake_ramp_20us | at most 25 us | 12.80 | 13.55 | 12.60 | ramp | extracted |
-| ramp_difference | at most 2 us | 0.15 | 0.39 | 0.15 | ramp | extracted |
-| ramp_difference_mismatch | at most 2 us | 0.62 | 1.58 | 0.65 | ramp | extracted |
+| wake_ramp_1us | at most 25 us | 13.21 | 13.93 | 12.76 | ramp | extracted |
+| wake_ramp_20us | at most 25 us | 13.06 | 13.80 | 12.86 | ramp | extracted |
+| ramp_difference | at most 2 us | 0.15 | 0.13 | 0.10 | ramp | extracted |
+| ramp_difference_mismatch | at most 2 us | 0.62 | 1.84 | 0.67 | ramp | extracted |
 | startup_once and its mismatch twin, FIRE edges per enable | exactly 1 | 1 | 1 | 1 | wake | extracted |
 | peak_current, 50 ohm, 5 and 30 pF | at most 250 uA | 145 | 179 | 176 | drive | extracted |
-| run_current | at most 500 uA, typical | 429 |  |  | wake | extracted |
-| pd_current | at most 2 uA, fast |  |  | 0.75 | pd | extracted |
-| function, CLK frequency | 3.7 to 4.1 MHz | 3.892 | 3.875 | 3.909 | wake | extracted |
-| function_mismatch | 3.7 to 4.1 MHz | 3.890 to 3.896 | 3.873 to 3.881 | 3.908 to 3.913 | wake | extracted |
-| glitch_free, narrowest CLK phase | at least 50 ns | 119.6 | 114.2 | 122.5 | wake | extracted |
-| glitch_free_mismatch | at least 50 ns | 113.5 | 102.6 | 118.3 | wake | extracted |
-| model_agree, model against transistor wake-up, 30 pF | at most 15% | 0.4 | 1.5 | 0.4 | model | extracted |
-| model_rise, project row, FIRE to 90% of the settled swing | at most 15% | 6.4 | 6.8 | 1.3 | model | extracted |
-| model_swing, project row, settled D - DREF swing | at most 15% | 0.03 | 0.35 | 0.72 | model | extracted |
-| model_start_30pf, project row, real crystal | at most 10 ms | 4.33 | 5.82 | 4.93 | model | model from extracted |
-| model_start_5pf, project row, real crystal | at most 20 ms | 9.67 | 14.36 | 8.79 | model | model from extracted |
+| run_current | at most 500 uA, typical | 433 |  |  | wake | extracted |
+| pd_current | at most 2 uA, fast |  |  | 0.63 | pd | extracted |
+| function, CLK frequency | 3.7 to 4.1 MHz | 3.890 | 3.874 | 3.908 | wake | extracted |
+| function_mismatch | 3.7 to 4.1 MHz | 3.888 to 3.894 | 3.872 to 3.879 | 3.906 to 3.911 | wake | extracted |
+| glitch_free, narrowest CLK phase | at least 50 ns | 126.6 | 126.1 | 125.7 | wake | extracted |
+| glitch_free_mismatch | at least 50 ns | 123.0 | 120.6 | 123.1 | wake | extracted |
+| model_agree, model against transistor wake-up, 30 pF | at most 15% | 0.5 | 1.3 | 0.5 | model | extracted |
+| model_rise, project row, FIRE to 90% of the settled swing | at most 15% | 5.7 | 7.2 | 0.3 | model | extracted |
+| model_swing, project row, settled D - DREF swing | at most 15% | 0.52 | 1.17 | 0.86 | model | extracted |
+| model_start_30pf, project row, real crystal | at most 10 ms | 4.38 | 5.81 | 4.88 | model | model from extracted |
+| model_start_5pf, project row, real crystal | at most 20 ms | 9.42 | 14.59 | 8.82 | model | model from extracted |
 | logic_bench, failed checks around the model | 0 | 0 |  |  | logic | RTL, Icarus |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | reset | RTL, Icarus |
 | flow_violations, routing, DRC and antenna | 0 | 0 |  |  | flow | routed |
@@ -76,29 +76,32 @@ fixed-seed samples, or their range where the row is a window.
 | flow_setup_fast and flow_hold_fast (ff -40 C) | at least 0 ns |  |  | 74.136 and 0.194 | flow | routed |
 | flow_setup_slow_cold and flow_hold_slow_cold, project rows (ss -40 C) | at least 0 ns |  | 72.447 and 0.657 |  | flow | routed |
 | flow_setup_fast_hot and flow_hold_fast_hot, project rows (ff 100 C) | at least 0 ns |  |  | 74.175 and 0.208 | flow | routed |
-| duty (stretch), ten mismatch samples | 45 to 55% | 45.7 to 49.2 |  |  | duty | extracted |
-| run_current_low (stretch) | at most 300 uA | 429 (unmet) |  |  | wake | extracted |
-| core_neg_res, the core alone (signoff/iw_core.toml) | at most -300 ohm | -632 | -560 | -558 | core_zpin | extracted |
+| duty (stretch), ten mismatch samples at typical | 45 to 55% | 49.4 to 51.5 |  |  | duty | extracted |
+| duty_corners (stretch), project row, ten mismatch samples at slow and at fast | 45 to 55% |  | 48.3 to 51.6 | 49.9 to 51.7 | duty | extracted |
+| run_current_low (stretch) | at most 300 uA | 433 (unmet) |  |  | wake | extracted |
+| core_neg_res, the core alone (signoff/iw_core.toml) | at most -300 ohm | -630 | -557 | -557 | core_zpin | extracted |
 | trip_window, project row, ten samples | 1.51 to 1.59 V |  | 1.535 to 1.579 | 1.540 to 1.579 | trip | schematic |
-| ramp_difference_cold, project row, -40 C | at most 2 us | tt: 1.09 (1.62 V), 1.05 (1.98 V) | ss 1.98 V: 0.89 | ff: 0.74 (1.62 V), 0.96 (1.98 V) | ramp | schematic |
+| ramp_difference_cold, project row, -40 C | at most 2 us | tt: 0.84 (1.62 V), 0.79 (1.98 V) | ss 1.98 V: 0.64 | ff: 0.49 (1.62 V), 0.45 (1.98 V) | ramp | schematic |
 | pd_after_run_slow, project row | at most 2 uA |  | 0.009 |  | pd | schematic |
 | fire_open_slow, project row, FIRE after 1.62 V, no resonator, both ramps | at most 10 us |  | 3.08 to 4.00 |  | fire_open | schematic |
 | kick_caplow, project row, ss -40 C, res high, cap low | at most -40 dB |  | -139 |  | kick | schematic |
-| neg_res_caplow, project row, same corner | at most -300 ohm |  | -676 |  | zpin | schematic |
-| model_start_caplow, project row, same corner, real crystal, 30 pF | at most 10 ms |  | 4.16 |  | model | model from schematic |
+| neg_res_caplow, project row, same corner | at most -300 ohm |  | -675 |  | zpin | schematic |
+| model_start_caplow, project row, same corner, real crystal, 30 pF | at most 10 ms |  | 4.08 |  | model | model from schematic |
 
 The planted faults (tests/faults) were each caught in that run: the limiter tail's missing via by
 the core's LVS, Cc on the twin resistor by kick_caplow, the wide R1 by the model's
 model_start_caplow and by neg_res_caplow, and the short count by logic_bench. The slow flow corner
 is ss at 100 C and the fast ff at -40 C, and the cold ss and hot ff rows read the kit's other two
-libraries (doc/qualifier.md). signoff/pending holds no open item; the stretch row
-run_current_low is unmet and printed, as a stretch row is.
+libraries (doc/qualifier.md). signoff/pending holds one open item, spec-check-cpu: the spec
+check of signoff/iriwake.toml costs more CPU time than the 110 CPU-minutes it aims at
+(doc/benchmark.md). The stretch row run_current_low is unmet and printed, as a stretch row is.
+The duty stretch rows are met at every corner under mismatch.
 
 The real-number model (model/iw_xo.sv), its agreement with the transistors where growth and
 limiting decide, and its real-crystal start-up are described in doc/model.md, and the qualifier,
 its testbench and its flow in doc/qualifier.md. A kick residual of -139 dB is the floor that the
-kick deck puts on a residual below 1 nV, under the solver's tolerance; where it reads -84 to
--99 dB the pin has a residual of some microvolts. CLK runs below 4 MHz because the Q 50 bench
+kick deck puts on a residual below 1 nV, under the solver's tolerance; where it reads -81 to
+-85 dB (typical) the pin has a residual of some microvolts. CLK runs below 4 MHz because the Q 50 bench
 resonator is pulled much further by the pin's reactance than a real crystal would be. The hold
 starts only once XTAL has reached its level (the interlock), so FIRE always finds a settled pin,
 at least 3.2 us after it settled in every sample. The crossings of the specification's ranges are

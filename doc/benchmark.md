@@ -10,7 +10,7 @@ their corners.
 |---|---|---|
 | wake | 33 (11 at each corner) | wake_mismatch and its twins, at every corner |
 | ramp | 33 (11 at each corner) | ramp_difference_mismatch, at every corner |
-| duty | 13 (11 at typical, 1 at slow and at fast) | duty, at typical |
+| duty | 30 (10 at each corner) | duty at typical, duty_corners at slow and fast |
 | drive | 6 (5 and 30 pF at each corner) | none |
 
 In the CI run of revision 63e1d1d the spec check took 199 CPU-minutes, of which wake took 107 and
@@ -169,15 +169,15 @@ The Makefile runs the four configurations side by side and prints the CPU time o
 every simulation and tool below it included. In `.ci/run` on clean clones (8 cores, nothing else
 running on the machine) they read:
 
-| Configuration | Revision bee2ce0 | Revision 5034132 | Revision 9b19d74 |
-|---|---|---|---|
-| iriwake.toml, wall | 1068 s | 1121 s | 1004 s |
-| iriwake.toml, user and system CPU | 7259 s | 7596 s | 6820 s |
-| iw_caplow.toml, user and system CPU | 164 s | 163 s | 147 s |
-| iw_core.toml, user and system CPU | 61 s | 54 s | 60 s |
-| iw_crossings.toml, user and system CPU | 518 s | 519 s | 474 s |
-| `make test`, wall | 1091 s | 1144 s | 1029 s |
-| `.ci/run`, wall, `make wake` included | 1172 s | 1221 s | 1107 s |
+| Configuration | Revision bee2ce0 | Revision 5034132 | Revision 9b19d74 | Revision f31e214 |
+|---|---|---|---|---|
+| iriwake.toml, wall | 1068 s | 1121 s | 1004 s | 1281 s |
+| iriwake.toml, user and system CPU | 7259 s | 7596 s | 6820 s | 9163 s |
+| iw_caplow.toml, user and system CPU | 164 s | 163 s | 147 s | 157 s |
+| iw_core.toml, user and system CPU | 61 s | 54 s | 60 s | 62 s |
+| iw_crossings.toml, user and system CPU | 518 s | 519 s | 474 s | 559 s |
+| `make test`, wall | 1091 s | 1144 s | 1029 s | 1307 s |
+| `.ci/run`, wall, `make wake` included | 1172 s | 1221 s | 1107 s | 1420 s |
 
 Revision 5034132 moved wake from a 4 ns to a 5 ns step and kick from 0.5 to 1 ns, each of which
 keeps its figures (wake's frequency within 0.07%, kick's residual unchanged at typical), and yet
@@ -192,3 +192,17 @@ counted the other benches at their old cost: since then the model bench grew fro
 3.5 CPU-minutes a corner (the 5 pF runs, the swing and ring runs and a longer transistor run),
 and the interlock and the slower tail switch added about 0.8 us to every enable. On a 2-core
 machine the spec check would take about an hour, and the whole of `.ci/run` somewhat more.
+
+Revision f31e214 added the duty_corners row, 20 more duty runs at slow and fast, and changed the
+squarer, which every whole-circuit run simulates. The squarer's change costs no simulation time:
+in ngspice's own counts (`rusage`), the duty deck with nominal devices took 43276 transient
+iterations against 44120 with the old squarer at slow, 43278 against 43894 at typical and 44160
+against 46932 at fast, and the wake deck 76537 against 75632 at typical. The iteration count does
+not depend on the load of the machine, so it compares the two circuits better than CPU time. Run
+one after the other on an idle machine, the two wake decks took 89.8 and 109.8 s of user CPU time,
+new and old, where the table above measured 74 s for the old deck. The machine of the f31e214 run
+was therefore slower than that of the earlier runs, so that column is not comparable with the
+others. Its 9163 CPU-seconds (153 minutes) for iriwake.toml hold the 20 new duty runs, about
+18 CPU-minutes, since a duty run took 54 s on average in that run (from the times of its files). On a 2-core machine that run would take
+about 77 minutes for iriwake.toml alone, and `.ci/run` somewhat more, under the 120 minutes that
+a landing allows.

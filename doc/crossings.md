@@ -54,3 +54,19 @@ configuration. The project's trip window is now 1.51 to 1.59 V.
 The reference's start-up is now timed by refstart on the whole core, through an ammeter at the
 pfet that sources IPTAT, up to the start of FIRE's edge. The squarer did not change between the
 runs.
+
+## Third run: the squarer with ROUT
+
+The squarer's second stage gained ROUT and its loads grew (revision f31e214), so its bench alone
+was run again at the six crossings (`signoff sim benches/crossings/crossings.toml squarer` with
+every crossing, schematic, nominal devices). The other blocks did not change. The hysteresis
+held at every crossing, and the offset stayed under 0.6 mV.
+
+| Crossing | Squarer hysteresis, wide and narrow (mV) | Offset, wide and narrow (mV) |
+|---|---|---|
+| slow_cold | 28.5, 8.9 | -0.50, -0.30 |
+| ss_hot | 40.3, 10.4 | -0.30, -0.14 |
+| ff_cold | 31.8, 9.4 | -0.04, 0.17 |
+| fast_hot_low_supply | 45.6, 11.5 | -0.13, 0.00 |
+| ss_passives_low | 28.7, 8.8 | -0.51, -0.39 |
+| ff_passives_high | 44.6, 11.0 | 0.16, 0.29 |

@@ -58,7 +58,7 @@ the resistor corners and the pin stays stable with 30 pF and no crystal.
 | iw_squarer | VDD VSS D DREF EN NB READY CLKRAW | nfet-input comparator; a resistor holds its single-ended second stage within about 0.4 V of the mirror's level, so that it falls as fast as it rises; hysteresis about 40 mV until READY and 10 mV after; CLKRAW low when off | 22 uA |
 | iw_qualifier | CLKRAW EN FIRE CLK READY | SystemVerilog; counts 32 CLKRAW edges after FIRE, then opens the kit's clock-gating cell (dlclkp_1) | kit cells only |
 
-The currents are design values. The measured total is 428.5 uA at typical (see Performance).
+The currents are design values. The measured total is 432.6 uA at typical (see Performance).
 
 ## Enable and disable
 
@@ -75,7 +75,7 @@ qualifier closes its gate.
 | 5 | the qualifier counts 35 CLKRAW edges (2 to release its reset, then 32) and releases CLK with READY | |
 
 At the typical corner FIRE rises 5.59 us after EN and READY 14.77 us after EN (`make wake` in
-the CI run of revision 5034132, extracted core). The figures that follow come from the
+the CI run of revision f31e214, extracted core). The figures that follow come from the
 enable-gap and disable-phase sweeps at the typical and slow corners, on the extracted core with
 the circuits of revision 3647d9b, except those of the 50 ns EN low, which come from commit
 10a8477 and include the fast corner. All are recorded in "Whole-circuit sweeps of the enable".
@@ -94,8 +94,8 @@ at slow, 3.61 us at fast), a full hold, and READY follows 12.7 us after it (13.1
 ### Supply dips
 
 The start-up control reads the supply as good above its rising trip and as low again below its
-falling trip. In the model bench's trip runs of the CI run of revision 5034132 (extracted core)
-the rising trip is 1.571, 1.566 and 1.571 V and the falling trip 1.466, 1.462 and 1.465 V (typical, slow, fast). A dip
+falling trip. In the model bench's trip runs of the CI run of revision f31e214 (extracted core)
+the rising trip is 1.571, 1.566 and 1.571 V and the falling trip 1.466, 1.461 and 1.466 V (typical, slow, fast). A dip
 below the falling trip is a brown-out: the control clears the hold, the interlock's latch and
 FIRE, the qualifier drops READY at the next CLKRAW low, and once the supply is back above the
 rising trip the enable sequence runs again with a full hold and a full count. CLK keeps every
@@ -110,17 +110,17 @@ from `make sweep-supply-dip` on revision fd769ef (extracted core, nominal device
 ![XTAL, D, CLK and READY from enable at the typical corner](wake_typical.png)
 
 The plot is made by `make wake` (wake bench, typical corner, nominal devices, extracted core, run
-in CI on revision 5034132) with doc/plot_wake.tcl. EN rises at 1 us. XTAL rises to about 0.94 V
+in CI on revision f31e214) with doc/plot_wake.tcl. EN rises at 1 us. XTAL rises to about 0.94 V
 some 1.6 us later, FIRE at 6.59 us kicks it down to its running level of 0.63 V, and READY rises
 at 15.77 us. The bench ends each enable period from READY, so EN falls 4.93 us after it, at
-20.70 us and 50 ns into a CLK high phase, and rises again at 25.70 us. After the disable XTAL
+20.70 us and 49 ns into a CLK high phase, and rises again at 25.70 us. After the disable XTAL
 drifts up as the tail ramps down and is then pulled to VSS. The re-enable gives FIRE at 31.29 us
 and READY at 40.47 us, 14.77 us after EN, and the run ends 1 us later.
 
 ## Performance
 
 Every figure in this table comes from `signoff run`, as `make test` ran it in CI on a clean clone
-of revision 5034132 (8 cores), on all four configurations in signoff/, which all ended SIGNOFF
+of revision f31e214 (8 cores), on all four configurations in signoff/, which all ended SIGNOFF
 PASS. The limits are the specification's, and the rows marked (project) are the project's own.
 Min and Max are the extremes of that run's figures over the three corners (typical: tt, 1.8 V,
 27 C; slow: ss, 1.62 V, -40 C, resistors and capacitors high; fast: ff, 1.98 V, 85 C, low). A
@@ -129,29 +129,29 @@ each corner. Typ is the typical corner.
 
 | Row | Condition | Limit | Min | Typ | Max | Netlist |
 |---|---|---|---|---|---|---|
-| neg_res | Re(Zpin) at 4 MHz, 30 pF, small-signal | at most -300 ohm | -622 | -622 | -555 | extracted |
-| neg_res_mismatch | the same, ten samples | at most -300 ohm | -539 | -539 | -434 | extracted |
-| no_parasitic | kick residual 1 to 2 us after a 10 mV step, no resonator, 30 pF | at most -40 dB | -139 | -87 | -87 | extracted |
-| no_parasitic_mismatch | the same, ten samples | at most -40 dB | -139 | -84 | -84 | extracted |
+| neg_res | Re(Zpin) at 4 MHz, 30 pF, small-signal | at most -300 ohm | -627 | -627 | -548 | extracted |
+| neg_res_mismatch | the same, ten samples | at most -300 ohm | -535 | -535 | -427 | extracted |
+| no_parasitic | kick residual 1 to 2 us after a 10 mV step, no resonator, 30 pF | at most -40 dB | -139 | -85 | -85 | extracted |
+| no_parasitic_mismatch | the same, ten samples | at most -40 dB | -139 | -81 | -81 | extracted |
 | ref_stability | phase margin of the reference loop | at least 45 deg | 55.9 | 63.6 | 68.5 | extracted |
 | ref_startup | reference start-up, worst of 1 us and 100 us ramps and an enable | at most 2 us | 1.22 | 1.22 | 1.34 | extracted |
-| wake_settled | EN to READY, first enable and re-enable, 100 ohm, 30 pF | at most 25 us | 13.84 | 14.77 | 16.30 | extracted |
-| wake_mismatch | the same, ten samples | at most 25 us | 14.20 | 15.16 | 17.29 | extracted |
-| wake_ramp_1us | supply at 1.62 V to READY, 1 us ramp | at most 25 us | 12.75 | 12.95 | 13.94 | extracted |
-| wake_ramp_20us | supply at 1.62 V to READY, 20 us ramp | at most 25 us | 12.60 | 12.80 | 13.55 | extracted |
-| ramp_difference | between the two ramps | at most 2 us | 0.15 | 0.15 | 0.39 | extracted |
-| ramp_difference_mismatch | the same, ten samples | at most 2 us | 0.62 | 0.62 | 1.58 | extracted |
+| wake_settled | EN to READY, first enable and re-enable, 100 ohm, 30 pF | at most 25 us | 13.85 | 14.77 | 16.29 | extracted |
+| wake_mismatch | the same, ten samples | at most 25 us | 14.20 | 15.16 | 17.28 | extracted |
+| wake_ramp_1us | supply at 1.62 V to READY, 1 us ramp | at most 25 us | 12.76 | 13.21 | 13.93 | extracted |
+| wake_ramp_20us | supply at 1.62 V to READY, 20 us ramp | at most 25 us | 12.86 | 13.06 | 13.80 | extracted |
+| ramp_difference | between the two ramps | at most 2 us | 0.10 | 0.15 | 0.15 | extracted |
+| ramp_difference_mismatch | the same, ten samples | at most 2 us | 0.62 | 0.62 | 1.84 | extracted |
 | startup_once | FIRE edges in each enable period | exactly 1 | 1 | 1 | 1 | extracted |
 | startup_once_mismatch | the same, ten samples | exactly 1 | 1 | 1 | 1 | extracted |
 | peak_current | resonator current, 50 ohm, 5 and 30 pF, enable to 5 us after disable | at most 250 uA | 145 | 145 | 179 | extracted |
-| run_current | supply current with CLK running and loaded, typical only | at most 500 uA |  | 429 |  | extracted |
-| pd_current | supply current with EN low, fast corner only | at most 2 uA |  |  | 0.75 | extracted |
-| function_typical | CLK frequency over 16 periods, typical only | 3.7 to 4.1 MHz |  | 3.892 |  | extracted |
-| function | the same at every corner | 3.7 to 4.1 MHz | 3.875 | 3.892 | 3.909 | extracted |
-| function_mismatch | the same, ten samples (both ends) | 3.7 to 4.1 MHz | 3.873 | 3.890 to 3.896 | 3.913 | extracted |
-| glitch_free | narrowest CLK phase from enable to the end of the run | at least 50 ns | 114.2 | 119.6 | 122.5 | extracted |
-| glitch_free_mismatch | the same, ten samples | at least 50 ns | 102.6 | 113.5 | 118.3 | extracted |
-| model_agree | the model's wake-up error against the transistors, 30 pF | at most 15% | 0.4 | 0.4 | 1.5 | model against extracted core |
+| run_current | supply current with CLK running and loaded, typical only | at most 500 uA |  | 433 |  | extracted |
+| pd_current | supply current with EN low, fast corner only | at most 2 uA |  |  | 0.63 | extracted |
+| function_typical | CLK frequency over 16 periods, typical only | 3.7 to 4.1 MHz |  | 3.890 |  | extracted |
+| function | the same at every corner | 3.7 to 4.1 MHz | 3.874 | 3.890 | 3.908 | extracted |
+| function_mismatch | the same, ten samples (both ends) | 3.7 to 4.1 MHz | 3.872 | 3.888 to 3.894 | 3.911 | extracted |
+| glitch_free | narrowest CLK phase from enable to the end of the run | at least 50 ns | 125.7 | 126.6 | 126.6 | extracted |
+| glitch_free_mismatch | the same, ten samples | at least 50 ns | 120.6 | 123.0 | 123.1 | extracted |
+| model_agree | the model's wake-up error against the transistors, 30 pF | at most 15% | 0.5 | 0.5 | 1.3 | model against extracted core |
 | logic_bench | failed checks of the qualifier's testbench around the model | 0 |  | 0 |  | RTL, Icarus |
 | logic_reset | unknown outputs after reset, Icarus | 0 |  | 0 |  | RTL, Icarus |
 | flow_violations | routing, DRC and antenna violations of the qualifier | 0 |  | 0 |  | routed |
@@ -159,26 +159,27 @@ each corner. Typ is the typical corner.
 | flow_hold_slow | worst hold slack, ss 100 C 1.60 V, 5% derate | at least 0 ns |  |  | 0.646 | routed |
 | flow_setup_fast | worst setup slack, ff -40 C 1.95 V, 5% derate | at least 0 ns |  |  | 74.136 | routed |
 | flow_hold_fast | worst hold slack, ff -40 C 1.95 V, 5% derate | at least 0 ns |  |  | 0.194 | routed |
-| duty (stretch) | CLK duty cycle, ten samples at typical (both ends) | 45 to 55% | 45.7 |  | 49.2 | extracted |
-| run_current_low (stretch) | supply current, typical only | at most 300 uA |  | 429 (unmet) |  | extracted |
+| duty (stretch) | CLK duty cycle, ten samples at typical (both ends) | 45 to 55% | 49.4 |  | 51.5 | extracted |
+| duty_corners (stretch, project) | the same, ten samples at slow and at fast (both ends) | 45 to 55% | 48.3 |  | 51.7 | extracted |
+| run_current_low (stretch) | supply current, typical only | at most 300 uA |  | 433 (unmet) |  | extracted |
 | settle_margin (project) | XTAL settled to FIRE, first enable, ten samples | at least 1 us | 3.24 | 3.39 | 3.72 | extracted |
-| model_rise (project) | the model's error on FIRE to 90% of the settled D - DREF swing | at most 15% | 1.3 | 6.4 | 6.8 | model against extracted core |
-| model_swing (project) | the model's error on the settled D - DREF swing | at most 15% | 0.03 | 0.03 | 0.72 | model against extracted core |
-| model_start_30pf (project) | real crystal, EN to READY, 30 pF, in ms | at most 10 ms | 4.33 | 4.33 | 5.82 | model from extracted core |
-| model_start_5pf (project) | real crystal, EN to READY, 5 pF, in ms | at most 20 ms | 8.79 | 9.67 | 14.36 | model from extracted core |
+| model_rise (project) | the model's error on FIRE to 90% of the settled D - DREF swing | at most 15% | 0.3 | 5.7 | 7.2 | model against extracted core |
+| model_swing (project) | the model's error on the settled D - DREF swing | at most 15% | 0.52 | 0.52 | 1.17 | model against extracted core |
+| model_start_30pf (project) | real crystal, EN to READY, 30 pF, in ms | at most 10 ms | 4.38 | 4.38 | 5.81 | model from extracted core |
+| model_start_5pf (project) | real crystal, EN to READY, 5 pF, in ms | at most 20 ms | 8.82 | 9.42 | 14.59 | model from extracted core |
 | flow_design_rules (project) | max slew and capacitance violations over four libraries | 0 |  | 0 |  | routed |
 | flow_setup_slow_cold (project) | worst setup slack, ss -40 C 1.60 V | at least 0 ns |  |  | 72.447 | routed |
 | flow_hold_slow_cold (project) | worst hold slack, ss -40 C 1.60 V | at least 0 ns |  |  | 0.657 | routed |
 | flow_setup_fast_hot (project) | worst setup slack, ff 100 C 1.95 V | at least 0 ns |  |  | 74.175 | routed |
 | flow_hold_fast_hot (project) | worst hold slack, ff 100 C 1.95 V | at least 0 ns |  |  | 0.208 | routed |
-| core_neg_res (project) | Re(Zpin) of the core alone, on the core configuration's own extraction | at most -300 ohm | -632 | -632 | -558 | extracted |
+| core_neg_res (project) | Re(Zpin) of the core alone, on the core configuration's own extraction | at most -300 ohm | -630 | -630 | -557 | extracted |
 | trip_window (project) | rising supply trip, ten samples at slow and fast (both ends) | 1.51 to 1.59 V | 1.535 |  | 1.579 | schematic |
-| ramp_difference_cold (project) | ramp difference at -40 C: tt 1.62 and 1.98 V, ss 1.98 V, ff 1.62 and 1.98 V | at most 2 us | 0.74 |  | 1.09 | schematic |
+| ramp_difference_cold (project) | ramp difference at -40 C: tt 1.62 and 1.98 V, ss 1.98 V, ff 1.62 and 1.98 V | at most 2 us | 0.45 |  | 0.84 | schematic |
 | pd_after_run_slow (project) | power-down current after a run to READY, slow only | at most 2 uA |  |  | 0.009 | schematic |
 | fire_open_slow (project) | supply at 1.62 V to FIRE, no resonator, 1 us and 20 us ramps, slow | at most 10 us | 3.08 |  | 4.00 | schematic |
 | kick_caplow (project) | kick residual at ss, -40 C, resistors high, MIM low | at most -40 dB |  |  | -139 | schematic |
-| neg_res_caplow (project) | Re(Zpin) at the same corner | at most -300 ohm |  |  | -676 | schematic |
-| model_start_caplow (project) | real crystal, 30 pF, at the same corner, in ms | at most 10 ms |  |  | 4.16 | model from schematic core |
+| neg_res_caplow (project) | Re(Zpin) at the same corner | at most -300 ohm |  |  | -675 | schematic |
+| model_start_caplow (project) | real crystal, 30 pF, at the same corner, in ms | at most 10 ms |  |  | 4.08 | model from schematic core |
 
 A kick residual of -139 dB is the floor that the kick deck puts under a residual below 1 nV. CLK
 runs below 4 MHz because the Q 50 bench resonator is pulled much further by the pin's reactance
@@ -267,9 +268,10 @@ makes the extracted Re(Zpin) slightly pessimistic and the extracted kick slightl
 
 ## Open items
 
-signoff/pending lists every open item with its reason, and it holds none. The 300 uA
-running-current stretch row is not met (428.5 uA in the CI run of revision 5034132), and the
-stretch rows gate nothing. The design review's layout findings (startup-router, cc-over-pair,
-vss-drop, core-area, matching-claims, xtal-routing), the current budget and the 40 pF shunt
-margin are open there, and the sign-off's spec check costs more CPU time than it aims at
-(doc/benchmark.md).
+signoff/pending lists every open item with its reason, and it holds one, spec-check-cpu: the
+sign-off's spec check costs more CPU time than it aims at (doc/benchmark.md). The 300 uA
+running-current stretch row is not met (432.6 uA in the CI run of revision f31e214), and the
+stretch rows gate nothing. The duty stretch row is met at every corner under mismatch, 48.3 to
+51.7% over ten samples at each corner in that run. The design review's layout findings
+(startup-router, cc-over-pair, vss-drop, core-area, matching-claims, xtal-routing), the current
+budget and the 40 pF shunt margin are open there.
