@@ -169,15 +169,15 @@ The Makefile runs the four configurations side by side and prints the CPU time o
 every simulation and tool below it included. In `.ci/run` on clean clones (8 cores, nothing else
 running on the machine) they read:
 
-| Configuration | Revision bee2ce0 | Revision 5034132 | Revision 9b19d74 | Revision f31e214 |
-|---|---|---|---|---|
-| iriwake.toml, wall | 1068 s | 1121 s | 1004 s | 1281 s |
-| iriwake.toml, user and system CPU | 7259 s | 7596 s | 6820 s | 9163 s |
-| iw_caplow.toml, user and system CPU | 164 s | 163 s | 147 s | 157 s |
-| iw_core.toml, user and system CPU | 61 s | 54 s | 60 s | 62 s |
-| iw_crossings.toml, user and system CPU | 518 s | 519 s | 474 s | 559 s |
-| `make test`, wall | 1091 s | 1144 s | 1029 s | 1307 s |
-| `.ci/run`, wall, `make wake` included | 1172 s | 1221 s | 1107 s | 1420 s |
+| Configuration | Revision bee2ce0 | Revision 5034132 | Revision 9b19d74 | Revision f31e214 | Revision 6baee19 |
+|---|---|---|---|---|---|
+| iriwake.toml, wall | 1068 s | 1121 s | 1004 s | 1281 s | 1593 s |
+| iriwake.toml, user and system CPU | 7259 s | 7596 s | 6820 s | 9163 s | 11283 s |
+| iw_caplow.toml, user and system CPU | 164 s | 163 s | 147 s | 157 s | 203 s |
+| iw_core.toml, user and system CPU | 61 s | 54 s | 60 s | 62 s | 69 s |
+| iw_crossings.toml, user and system CPU | 518 s | 519 s | 474 s | 559 s | 700 s |
+| `make test`, wall | 1091 s | 1144 s | 1029 s | 1307 s | 1618 s |
+| `.ci/run`, wall, `make wake` included | 1172 s | 1221 s | 1107 s | 1420 s | 1727 s |
 
 Revision 5034132 moved wake from a 4 ns to a 5 ns step and kick from 0.5 to 1 ns, each of which
 keeps its figures (wake's frequency within 0.07%, kick's residual unchanged at typical), and yet
@@ -205,4 +205,6 @@ was therefore slower than that of the earlier runs, so that column is not compar
 others. Its 9163 CPU-seconds (153 minutes) for iriwake.toml hold the 20 new duty runs, about
 18 CPU-minutes, since a duty run took 54 s on average in that run (from the times of its files). On a 2-core machine that run would take
 about 77 minutes for iriwake.toml alone, and `.ci/run` somewhat more, under the 120 minutes that
-a landing allows.
+a landing allows. Revision 6baee19 changed only documents after f31e214, and its run on the same
+machine took 23% more CPU time for iriwake.toml (11283 s, 94 minutes on 2 cores), so runs on
+this machine now differ by about a fifth with nothing changed.
